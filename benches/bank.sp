@@ -1,9 +1,10 @@
 Aarxo load bank, effective load between XI and XO over 64 codes
 
-* Regulator control held at the corner's own regulated level. The effective
-* load moves with the core's current, so the typical corner's level would
-* misplace the others.
-.include regulated_point.inc
+* The effective load moves with the core's current, and every corner
+* regulates somewhere between about 50 uA (ESR 20 Ohm) and 300 uA (ESR 80 Ohm).
+* The bench holds the core at 40, 150 and 360 uA in turn and reports the worst
+* of each figure. A copy of the core, fed those currents, gives the XO level
+* that marks each one.
 
 vsup VDD 0 {vdd}
 
@@ -36,50 +37,100 @@ xclk3 CLK 0 0 VDD VDD clkn3 sky130_fd_sc_hd__inv_2
 cclk CLK 0 20f
 
 * Amplitude loop opened at the detector output
-* The source overrides the detector's output.
-bvdet xdut.vdet 0 v={vdet_reg}
+* A noiseless DC source overrides the detector's output, which at 24 MHz is
+* held by its filter capacitor anyway.
+vdet xdut.vdet 0 dc 1
+
+* Core copy that marks the current by its XO level
+xcore_copy XIC XOC 0 xo_core
+icopy 0 XOC dc 40u
 
 * 1 A test current into XI, out of XO
 iac XO XI dc 0 ac 1
 
 .control
 set num_threads=1
+set currents = ( 40 150 360 )
 op
 let vsup = v(vdd)
 set vsup = $&vsup
 
-set loads = ( )
-set code = 0
-while $code < 64
-  let v0 = $vsup*($code - 2*floor($code/2))
-  let v1 = $vsup*(floor($code/2) - 2*floor($code/4))
-  let v2 = $vsup*(floor($code/4) - 2*floor($code/8))
-  let v3 = $vsup*(floor($code/8) - 2*floor($code/16))
-  let v4 = $vsup*(floor($code/16) - 2*floor($code/32))
-  let v5 = $vsup*floor($code/32)
-  alter vb0 dc = $&v0
-  alter vb1 dc = $&v1
-  alter vb2 dc = $&v2
-  alter vb3 dc = $&v3
-  alter vb4 dc = $&v4
-  alter vb5 dc = $&v5
-  ac lin 1 24e6 24e6
-  let load = -1e12/(2*pi*24e6*imag(v(xi)-v(xo)))
-  set loads = ( $loads $&load )
-  let next = $code + 1
-  set code = $&next
+* Worst of each figure over the three currents
+set cl_min = 0
+set cl_max = 1e3
+set step_min = 1e3
+set step_max = 0
+
+foreach point 1 2 3
+  set current = $currents[$point]
+
+  * detector level that gives this core current, at code 0
+  alter vb0 dc = 0
+  alter vb1 dc = 0
+  alter vb2 dc = 0
+  alter vb3 dc = 0
+  alter vb4 dc = 0
+  alter vb5 dc = 0
+  alter icopy dc = $current*1e-6
+  op
+  let xo_mark = v(xoc)
+  set xo_mark = $&xo_mark
+  dc vdet 0.2 1.6 0.02
+  meas dc vdet_coarse when v(xo)=$xo_mark rise=1
+  let from = vdet_coarse - 0.02
+  let to = vdet_coarse + 0.02
+  dc vdet $&from $&to 0.001
+  meas dc vdet_held when v(xo)=$xo_mark rise=1
+  set vdet_held = $&vdet_held
+  alter vdet dc = $vdet_held
+
+  set loads = ( )
+  set code = 0
+  while $code < 64
+    let v0 = $vsup*($code - 2*floor($code/2))
+    let v1 = $vsup*(floor($code/2) - 2*floor($code/4))
+    let v2 = $vsup*(floor($code/4) - 2*floor($code/8))
+    let v3 = $vsup*(floor($code/8) - 2*floor($code/16))
+    let v4 = $vsup*(floor($code/16) - 2*floor($code/32))
+    let v5 = $vsup*floor($code/32)
+    alter vb0 dc = $&v0
+    alter vb1 dc = $&v1
+    alter vb2 dc = $&v2
+    alter vb3 dc = $&v3
+    alter vb4 dc = $&v4
+    alter vb5 dc = $&v5
+    ac lin 1 24e6 24e6
+    let load = -1e12/(2*pi*24e6*imag(v(xi)-v(xo)))
+    set loads = ( $loads $&load )
+    let next = $code + 1
+    set code = $&next
+  end
+
+  compose cl values $loads
+  let steps = cl[1,63] - cl[0,62]
+  let low = cl[0]
+  let high = cl[63]
+  let smallest = vecmin(steps)
+  let largest = vecmax(steps)
+  echo "at $current uA: VDET $vdet_held V, code 0 $&low pF, code 63 $&high pF, steps $&smallest to $&largest pF"
+  if low > $cl_min
+    set cl_min = $&low
+  end
+  if high < $cl_max
+    set cl_max = $&high
+  end
+  if smallest < $step_min
+    set step_min = $&smallest
+  end
+  if largest > $step_max
+    set step_max = $&largest
+  end
 end
 
-compose cl values $loads
-let steps = cl[1,63] - cl[0,62]
-let cl_min = cl[0]
-let cl_max = cl[63]
-let step_min = vecmin(steps)
-let step_max = vecmax(steps)
-echo "cl_min_pf = $&cl_min"
-echo "cl_max_pf = $&cl_max"
-echo "step_min_pf = $&step_min"
-echo "step_max_pf = $&step_max"
+echo "cl_min_pf = $cl_min"
+echo "cl_max_pf = $cl_max"
+echo "step_min_pf = $step_min"
+echo "step_max_pf = $step_max"
 .endc
 
 .include ../cells/aarxo.spice
