@@ -1,32 +1,49 @@
 # Aarxo: whole circuit at the typical corner, tests, and the full sign-off
 
-CONFIG := signoff/aarxo.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 JOBS ?= $(shell nproc)
+PYTHON ?= python3
 
-.PHONY: all tools test pytest signoff pending clean
+export PIP_DISABLE_PIP_VERSION_CHECK := 1
+export PIP_NO_CACHE_DIR := 1
+
+# pip refuses a system Python's site folder unless told
+PIP_INSTALL = $(PYTHON) -m pip install -q $(1) 2>/dev/null || $(PYTHON) -m pip install -q --break-system-packages $(1)
+
+.PHONY: all kit simulator numpy pytest-package test pytest signoff pending clean
 
 # The whole circuit on transistors at tt, both crystal ESRs, no mismatch
-all: tools
-	signoff sim $(CONFIG) osc rneg --corner tt --samples 0 -j $(JOBS)
+all: kit simulator numpy
+	signoff sim signoff/aarxo.toml osc rneg --corner tt --samples 0 -j $(JOBS)
 
-tools:
+kit:
 	@test -n "$(PDK_ROOT)" || { echo "PDK_ROOT is not set: it must point at the folder that holds sky130A"; exit 1; }
 	@test -d "$(PDK_ROOT)/sky130A/libs.tech/combined" || { echo "$(PDK_ROOT)/sky130A has no combined ngspice models"; exit 1; }
-	@command -v ngspice >/dev/null || { echo "ngspice is not on PATH"; exit 1; }
 	@command -v signoff >/dev/null || { echo "signoff is not on PATH: it is the sign-off tool this project needs"; exit 1; }
-	@python3 -c "import numpy, pytest" 2>/dev/null || { echo "python3 needs numpy and pytest (pip install numpy pytest)"; exit 1; }
 
-# What CI runs: the measurement scripts' tests, then every check of signoff
+simulator:
+	@command -v ngspice >/dev/null || { apt-get update -qq && apt-get install -y -qq ngspice; }
+
+numpy:
+	@$(PYTHON) -c "import numpy" 2>/dev/null || { $(call PIP_INSTALL,numpy); }
+
+pytest-package:
+	@$(PYTHON) -c "import pytest" 2>/dev/null || { $(call PIP_INSTALL,pytest); }
+
+# What CI runs: the measurement scripts' tests, then every configuration's sign-off
 test: pytest signoff
 
-pytest: tools
-	python3 -m pytest -q tests
+pytest: numpy pytest-package
+	$(PYTHON) -m pytest -q tests
 
-signoff: tools
+signoff: kit simulator numpy
 	mkdir -p build
-	signoff run $(CONFIG) -j $(JOBS) 2>&1 | tee build/signoff.log; \
-	verdict=$$(tail -n 1 build/signoff.log); \
-	case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "sign-off ended in: $$verdict"; exit 1;; esac
+	@status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  signoff run $$config -j $(JOBS) 2>&1 | tee build/signoff-$$name.log; \
+	  verdict=$$(tail -n 1 build/signoff-$$name.log); \
+	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config ended in: $$verdict"; status=1;; esac; \
+	done; exit $$status
 
 pending:
 	@cat signoff/pending
