@@ -10,7 +10,7 @@ export PIP_NO_CACHE_DIR := 1
 # pip refuses a system Python's site folder unless told
 PIP_INSTALL = $(PYTHON) -m pip install -q $(1) 2>/dev/null || $(PYTHON) -m pip install -q --break-system-packages $(1)
 
-.PHONY: all kit simulator numpy pytest-package test pytest signoff pending clean
+.PHONY: all kit simulator numpy pytest-package test pytest signoff crossings pending clean
 
 # The whole circuit on transistors at tt, both crystal ESRs, no mismatch
 all: kit simulator numpy
@@ -44,6 +44,16 @@ signoff: kit simulator numpy
 	  verdict=$$(tail -n 1 build/signoff-$$name.log); \
 	  case "$$verdict" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) echo "$$config ended in: $$verdict"; status=1;; esac; \
 	done; exit $$status
+
+# Each block's bench at the crossings outside the sign-off corners, not run by CI
+CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,sf_cold,sf_hot,fs_cold,fs_hot,ff_rc_high,ss_rc_low
+CROSSING_BENCHES := osc rneg bank mirror_noise mirror_supply mirror_loops squarer
+
+crossings: kit simulator numpy
+	mkdir -p build
+	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
+	  --samples 0 -j $(JOBS) --out build/crossings 2>&1 | tee build/crossings.log
+	$(PYTHON) crossings/report.py build/crossings build/crossings.log > doc/crossings.md
 
 pending:
 	@cat signoff/pending
