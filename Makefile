@@ -3,10 +3,13 @@
 CONFIG := signoff/aarxo.toml
 JOBS ?= $(shell nproc)
 
-.PHONY: all tools test pytest signoff pending clean
+.PHONY: all tools test pytest signoff pending clean layout
+
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/gds/xo_core.gds build/gds/fvf_mirror.gds
 
 # The whole circuit on transistors at tt, both crystal ESRs, no mismatch
-all: tools
+all: tools layout
 	signoff sim $(CONFIG) osc rneg --corner tt --samples 0 -j $(JOBS)
 
 tools:
@@ -19,10 +22,18 @@ tools:
 # What CI runs: the measurement scripts' tests, then every check of signoff
 test: pytest signoff
 
+# Drawn blocks, one Magic script each
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl
+	@mkdir -p build/gds
+	$(MAGIC) $< > build/gds/$*.log 2>&1 || { tail -n 20 build/gds/$*.log; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@ (see build/gds/$*.log)"; exit 1; }
+
 pytest: tools
 	python3 -m pytest -q tests
 
-signoff: tools
+signoff: tools layout
 	mkdir -p build
 	signoff run $(CONFIG) -j $(JOBS) 2>&1 | tee build/signoff.log; \
 	verdict=$$(tail -n 1 build/signoff.log); \
