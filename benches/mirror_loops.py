@@ -74,6 +74,19 @@ def find_cell(lines, cell):
     raise LoopError(f"subcircuit {cell} has no .ends")
 
 
+def resolve_net(net, cell_nodes):
+    """Name of a loop net in the cell's lines.
+
+    An extracted netlist is flat: a net x1/n of the schematic's hierarchy is x1_n there.
+    A name found in neither form is returned as given, and fails as a net with no gate.
+    """
+    name = net.lower()
+    flat = name.replace("/", "_")
+    if name not in cell_nodes and flat in cell_nodes:
+        return flat
+    return name
+
+
 def insert_probes(netlist_text, cell, nets):
     """Copy of the netlist with each net's gates moved to a break node and a probe inserted.
 
@@ -89,8 +102,11 @@ def insert_probes(netlist_text, cell, nets):
         if tokens and tokens[0][0].lower() in "mxrcvilegfhdq":
             cell_nodes.update(token.lower() for token in tokens[1:] if "=" not in token)
 
-    moved = {net.lower(): 0 for net in nets}
-    break_node = {net.lower(): f"tian_brk{k}" for k, net in enumerate(nets)}
+    names = [resolve_net(net, cell_nodes) for net in nets]
+    if len(set(names)) != len(names):
+        raise LoopError("two of the nets are the same net")
+    moved = {name: 0 for name in names}
+    break_node = {name: f"tian_brk{k}" for k, name in enumerate(names)}
     for node in break_node.values():
         if node in cell_nodes:
             raise LoopError(f"subcircuit {cell} already has a net named {node}")
@@ -113,15 +129,23 @@ def insert_probes(netlist_text, cell, nets):
             tokens[position] = break_node[gate]
             moved[gate] += 1
             lines[index] = " ".join(tokens)
+            continue
+
+        # An RC extraction splits a net into NET__k pieces behind resistors, and
+        # one break node can't stand for all of them.
+        for name in moved:
+            if gate.startswith(name + "__"):
+                raise LoopError(f"net {name} is split into resistive pieces ({gate} drives "
+                                "a gate): extract the cell with capacitance only")
 
     for net, count in moved.items():
         if count == 0:
             raise LoopError(f"net {net} drives no MOSFET gate in subcircuit {cell}")
 
     probes = []
-    for k, net in enumerate(nets):
-        probes.append(f"vtian{k} tian_brk{k} {net} dc 0 ac {{tian_v{k}}}")
-        probes.append(f"itian{k} 0 {net} dc 0 ac {{tian_i{k}}}")
+    for k, name in enumerate(names):
+        probes.append(f"vtian{k} tian_brk{k} {name} dc 0 ac {{tian_v{k}}}")
+        probes.append(f"itian{k} 0 {name} dc 0 ac {{tian_i{k}}}")
     lines[start + 1:start + 1] = probes
     return "\n".join(lines) + "\n", moved
 

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "mirror_loops.py"
 CASES = ROOT / "tests" / "cases"
 NETLIST = CASES / "loops_netlist.spice"
+EXTRACTED = CASES / "loops_extracted.spice"
 BENCH = CASES / "loops_bench.sp"
 
 def hand_loop(gmu, second_width):
@@ -132,6 +133,41 @@ x4 in vdd no_fet
 
     with pytest.raises(module.LoopError, match="drives no MOSFET gate"):
         module.insert_probes(text, "pair", ["vdd"])
+
+
+# extracted form
+def test_extracted_known_margins(tmp_path):
+    result, figures = run(tmp_path, ["x1/gb", "ga"], [200e-6], netlist=EXTRACTED)
+    assert result.returncode == 0, result.stderr
+    assert figures["pm_ga_0"] == pytest.approx(hand_loop(1e-3, 1)[1], abs=1.0)
+    assert figures["pm_x1_gb_0"] == pytest.approx(hand_loop(1e-3, 2)[1], abs=1.0)
+    assert figures["pm_min_deg"] == figures["pm_x1_gb_0"]
+
+
+def test_extracted_only_gates_move():
+    module = load_script()
+    modified, moved = module.insert_probes(EXTRACTED.read_text(), "two_loops", ["ga", "x1/gb"])
+    assert moved == {"ga": 2, "x1_gb": 1}
+    lines = modified.splitlines()
+    assert ("X0 ba tian_brk0 0 0 sky130_fd_pr__nfet_01v8 ad=0.145 pd=1.29 as=0.145 ps=1.29 "
+            "w=0.5 l=1") in lines
+    assert ("X6 x1_gb cb 0 0 sky130_fd_pr__nfet_01v8 ad=0.29 pd=2.58 as=0.29 ps=2.58 "
+            "w=1 l=1") in lines
+    assert "Cw1 ga x1_gb 1e-18" in lines
+    assert "R2 ga 0 1k" in lines
+    assert "vtian1 tian_brk1 x1_gb dc 0 ac {tian_v1}" in lines
+
+
+def test_extracted_missing_net(tmp_path):
+    assert_fails(*run(tmp_path, ["gb"], [200e-6], netlist=EXTRACTED),
+                 "net gb drives no MOSFET gate")
+
+
+def test_resistive_pieces_fail():
+    module = load_script()
+    text = EXTRACTED.read_text().replace("X4 ba ga 0 0", "X4 ba ga__1 0 0")
+    with pytest.raises(module.LoopError, match="split into resistive pieces"):
+        module.insert_probes(text, "two_loops", ["ga"])
 
 
 # inputs that must fail
