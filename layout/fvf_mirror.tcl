@@ -13,8 +13,10 @@ proc name_net {name layer x1 y1 x2 y2 {index 0}} {
     }
 }
 
-# Trunks: one vertical metal3 line a net, left of the rows
-set trunk_order {VDD VSS g IIN n3 n9 nd tail v7 y NB IOUT}
+# Trunks: one vertical metal3 line a net, left of the rows. The supplies sit
+# between g and the mirror's drains to keep the FVF loop's feedforward low.
+set trunk_order {VDD g VSS IIN NB n3 tail n9 nd IOUT v7 y}
+set trunk_span [dict create]
 proc trunk_x {net} {
     global trunk_order
     set k [lsearch -exact $trunk_order $net]
@@ -30,7 +32,9 @@ proc via2_at {x y} {
 
 # Horizontal metal2 from a net's trunk to x_end
 proc to_trunk {net y1 y2 x_end} {
+    global trunk_span
     set x [trunk_x $net]
+    dict lappend trunk_span $net $y1 $y2
     rect m2 [expr {$x - 0.3}] $y1 $x_end $y2
     via2_at $x [expr {($y1 + $y2) / 2.0}]
 }
@@ -269,7 +273,8 @@ for {set row 0} {$row < 4} {incr row} {
     lappend strips VDD
     lappend gates dr
     set y0 [expr {$y + 1.5}]
-    mos_row 0 $y0 7.5 2.0 p $strips $gates {{VDD 0.3 2.1} {IIN 2.85 4.65} {n3 5.4 7.2}}
+    # VDD rail on top, next to the gate bar
+    mos_row 0 $y0 7.5 2.0 p $strips $gates {{IIN 0.3 2.1} {n3 2.85 4.65} {VDD 5.4 7.2}}
     set y [expr {$y0 + 7.5 + 1.3}]
     tap_strip n VDD $tap_x1 $tap_x2 $y
 }
@@ -364,17 +369,16 @@ proc mim {name x y size top bottom stub_top stub_bottom} {
 mim xc9 10.0 $y_cap 31.5 n9 VDD [expr {$y_cap - 3.0}] [expr {$y_cap - 2.0}]
 mim xc7 46.0 $y_cap 9.85 v7 VSS [expr {$y_cap - 5.0}] [expr {$y_cap - 4.0}]
 
-# Trunks, labelled; the ports in the schematic's order
-set trunk_top [expr {$y_cap - 1.0}]
-foreach net $trunk_order {
-    set x [trunk_x $net]
-    rect m3 [expr {$x - 0.3}] -0.5 [expr {$x + 0.3}] $trunk_top
-}
+# Trunks, each as long as its taps, labelled; the ports in the schematic's order
 set ports {VDD 1 VSS 2 IIN 3 IOUT 4 NB 5}
 foreach net $trunk_order {
     set x [trunk_x $net]
+    set span [lsort -real [dict get $trunk_span $net]]
+    set bottom [expr {[lindex $span 0] - 0.3}]
+    set top [expr {[lindex $span end] + 0.3}]
+    rect m3 [expr {$x - 0.3}] $bottom [expr {$x + 0.3}] $top
     set index [expr {[dict exists $ports $net] ? [dict get $ports $net] : 0}]
-    name_net $net m3 [expr {$x - 0.3}] [expr {$trunk_top - 1.0}] [expr {$x + 0.3}] $trunk_top $index
+    name_net $net m3 [expr {$x - 0.3}] [expr {$top - 1.0}] [expr {$x + 0.3}] $top $index
 }
 
 select top cell
