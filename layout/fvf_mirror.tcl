@@ -199,13 +199,6 @@ set tap_x2 [expr {$width + 0.8}]
 set y 0.0
 tap_strip p VSS $tap_x1 $tap_x2 $y
 
-# FVF bias sink xn1, W=16 L=16; the DNW follower sits to its right
-set y0 [expr {$y + 1.3}]
-mos_row 0 $y0 16 16 n {g VSS} {t:NB} {{g 0.5 1.5} {VSS 2.0 3.0}}
-set y_xn1 $y0
-set y [expr {$y0 + 16 + 1.3}]
-tap_strip p VSS $tap_x1 $tap_x2 $y
-
 # Sinks xnfs and xna, W=2 L=4, rails below
 set y0 [expr {$y + 3.1}]
 mos_row 0 $y0 2 4 n {y VSS v7} {t:NB t:NB} {{y -2.2 -1.76} {VSS -1.54 -1.1} {v7 -0.88 -0.44}}
@@ -248,12 +241,61 @@ set y0 [expr {$y + 1.8}]
 booster_row $y0 BA [expr {$y + 0.1}]
 set y [expr {$y0 + 8 + 1.3}]
 tap_strip p VSS $tap_x1 $tap_x2 $y
+
+# FVF bias sink xn1, W=16 L=16; the DNW follower sits to its
+# right, 4.5 um clear of the PMOS n-well
+set y0 [expr {$y + 1.3}]
+mos_row 0 $y0 16 16 n {g VSS} {t:NB} {{g 0.5 1.5} {VSS 2.0 3.0}}
+set y_xn1 $y0
+set y [expr {$y0 + 16 + 1.3}]
+tap_strip p VSS $tap_x1 $tap_x2 $y
 set y_nmos_top [expr {$y + 0.5}]
+
+# Follower xnf, W=6 L=1 LVT, in an isolated p-well over deep n-well with its
+# body on its source y; the n-well ring is tied to VDD
+set dnw_x1 22.0
+set dnw_y1 [expr {$y_xn1 + 0.5}]
+set dnw_x2 31.0
+set dnw_y2 [expr {$y_xn1 + 13.5}]
+rect dnwell $dnw_x1 $dnw_y1 $dnw_x2 $dnw_y2
+foreach {a b c d} [list \
+        [expr {$dnw_x1 - 0.4}] [expr {$dnw_y1 - 0.4}] [expr {$dnw_x2 + 0.4}] [expr {$dnw_y1 + 1.03}] \
+        [expr {$dnw_x1 - 0.4}] [expr {$dnw_y2 - 1.03}] [expr {$dnw_x2 + 0.4}] [expr {$dnw_y2 + 0.4}] \
+        [expr {$dnw_x1 - 0.4}] [expr {$dnw_y1 - 0.4}] [expr {$dnw_x1 + 1.03}] [expr {$dnw_y2 + 0.4}] \
+        [expr {$dnw_x2 - 1.03}] [expr {$dnw_y1 - 0.4}] [expr {$dnw_x2 + 0.4}] [expr {$dnw_y2 + 0.4}]] {
+    rect nwell $a $b $c $d
+}
+rect pwell [expr {$dnw_x1 + 1.03}] [expr {$dnw_y1 + 1.03}] [expr {$dnw_x2 - 1.03}] [expr {$dnw_y2 - 1.03}]
+set ring_x [expr {$dnw_x1 + 0.05}]
+rect nsd $ring_x [expr {$dnw_y1 + 0.5}] [expr {$ring_x + 0.5}] [expr {$dnw_y2 - 0.5}]
+rect nsc [expr {$ring_x + 0.165}] [expr {$dnw_y1 + 0.62}] [expr {$ring_x + 0.335}] [expr {$dnw_y2 - 0.62}]
+rect li [expr {$ring_x + 0.08}] [expr {$dnw_y1 + 0.54}] [expr {$ring_x + 0.42}] [expr {$dnw_y2 - 0.54}]
+li_to_trunk VDD [expr {$ring_x + 0.25}] [expr {$y_xn1 + 4.0}]
+
+set y0 [expr {$y_xn1 + 4.5}]
+set x_nf [mos_row 25.0 $y0 6 1 nlvt {VDD y} {t:IIN} {{VDD 0.5 1.7} {y 3.0 4.2}}]
+set tap_x [expr {$x_nf + 0.4}]
+rect psd $tap_x $y0 [expr {$tap_x + 0.5}] [expr {$y0 + 6}]
+rect psc [expr {$tap_x + 0.165}] [expr {$y0 + 0.12}] [expr {$tap_x + 0.335}] [expr {$y0 + 5.88}]
+rect li [expr {$tap_x + 0.165}] [expr {$y0 + 0.04}] [expr {$tap_x + 0.335}] [expr {$y0 + 5.96}]
+rect li [expr {$x_nf - 0.23}] [expr {$y0 + 2.5}] [expr {$tap_x + 0.335}] [expr {$y0 + 2.84}]
 
 # PMOS rows in one n-well, a VDD tap strip between rows
 
 set y [expr {$y_nmos_top + 1.2}]
 set nwell_y1 [expr {$y - 0.6}]
+tap_strip n VDD $tap_x1 $tap_x2 $y
+
+# FVF device xp3, 2 x 8 um at L=0.5
+set y0 [expr {$y + 1.0}]
+mos_row 0 $y0 8 0.5 p {IIN g IIN} {t:v7 t:v7} {{IIN 1.0 3.0} {g 5.0 7.0}}
+set y [expr {$y0 + 8 + 1.3}]
+tap_strip n VDD $tap_x1 $tap_x2 $y
+
+# Loop amplifier xpa, W=0.7 L=1, rails below
+set y0 [expr {$y + 2.4}]
+mos_row 0 $y0 0.7 1 p {v7 VDD} {t:y} {{v7 -1.6 -1.16} {VDD -0.94 -0.5}}
+set y [expr {$y0 + 0.7 + 1.3}]
 tap_strip n VDD $tap_x1 $tap_x2 $y
 
 # Mirror array, xp1 (A, to IIN) and xp2a..xp2e (B, to n3): four rows of
@@ -274,10 +316,16 @@ for {set row 0} {$row < 4} {incr row} {
     lappend gates dr
     set y0 [expr {$y + 1.5}]
     # VDD rail on top, next to the gate bar
-    mos_row 0 $y0 7.5 2.0 p $strips $gates {{IIN 0.3 2.1} {n3 2.85 4.65} {VDD 5.4 7.2}}
+    mos_row 0 $y0 7.5 2.0 p $strips $gates {{IIN 0.3 0.9} {n3 2.0 4.0} {VDD 5.0 7.2}}
     set y [expr {$y0 + 7.5 + 1.3}]
     tap_strip n VDD $tap_x1 $tap_x2 $y
 }
+
+# Gate line capacitor xcg, 4 x 10 um at L=10
+set y0 [expr {$y + 1.0}]
+mos_row 0 $y0 10 10 p {VDD VDD VDD VDD VDD} {t:g t:g t:g t:g} {{VDD 4.0 6.0}}
+set y [expr {$y0 + 10 + 1.3}]
+tap_strip n VDD $tap_x1 $tap_x2 $y
 
 # Cascode xp10, 80 fingers of 10 um at L=0.35
 set strips {n3}
@@ -291,12 +339,6 @@ mos_row 0 $y0 10 0.35 p $strips $gates {{n3 1.0 4.0} {IOUT 6.0 9.0}}
 set y [expr {$y0 + 10 + 1.3}]
 tap_strip n VDD $tap_x1 $tap_x2 $y
 
-# Gate line capacitor xcg, 4 x 10 um at L=10
-set y0 [expr {$y + 1.0}]
-mos_row 0 $y0 10 10 p {VDD VDD VDD VDD VDD} {t:g t:g t:g t:g} {{VDD 4.0 6.0}}
-set y [expr {$y0 + 10 + 1.3}]
-tap_strip n VDD $tap_x1 $tap_x2 $y
-
 # Booster loads xm1 (diode) and xm2, 4 x 8 um each at L=1
 set y0 [expr {$y + 1.0}]
 mos_row 0 $y0 8 1 p {VDD nd VDD nd VDD n9 VDD n9 VDD} \
@@ -304,48 +346,8 @@ mos_row 0 $y0 8 1 p {VDD nd VDD nd VDD n9 VDD n9 VDD} \
 set y [expr {$y0 + 8 + 1.3}]
 tap_strip n VDD $tap_x1 $tap_x2 $y
 
-# FVF device xp3, 2 x 8 um at L=0.5
-set y0 [expr {$y + 1.0}]
-mos_row 0 $y0 8 0.5 p {IIN g IIN} {t:v7 t:v7} {{IIN 1.0 3.0} {g 5.0 7.0}}
-set y [expr {$y0 + 8 + 1.3}]
-tap_strip n VDD $tap_x1 $tap_x2 $y
-
-# Loop amplifier xpa, W=0.7 L=1, rails below
-set y0 [expr {$y + 2.4}]
-mos_row 0 $y0 0.7 1 p {v7 VDD} {t:y} {{v7 -1.6 -1.16} {VDD -0.94 -0.5}}
-set y [expr {$y0 + 0.7 + 1.3}]
-tap_strip n VDD $tap_x1 $tap_x2 $y
 set nwell_y2 [expr {$y + 1.1}]
 rect nwell [expr {$tap_x1 - 0.6}] $nwell_y1 [expr {$tap_x2 + 0.6}] $nwell_y2
-
-# Follower xnf, W=6 L=1 LVT, in an isolated p-well over deep n-well with its
-# body on its source y; the n-well ring is tied to VDD
-set dnw_x1 22.0
-set dnw_y1 [expr {$y_xn1 + 0.5}]
-set dnw_x2 31.0
-set dnw_y2 [expr {$y_xn1 + 14.0}]
-rect dnwell $dnw_x1 $dnw_y1 $dnw_x2 $dnw_y2
-foreach {a b c d} [list \
-        [expr {$dnw_x1 - 0.4}] [expr {$dnw_y1 - 0.4}] [expr {$dnw_x2 + 0.4}] [expr {$dnw_y1 + 1.03}] \
-        [expr {$dnw_x1 - 0.4}] [expr {$dnw_y2 - 1.03}] [expr {$dnw_x2 + 0.4}] [expr {$dnw_y2 + 0.4}] \
-        [expr {$dnw_x1 - 0.4}] [expr {$dnw_y1 - 0.4}] [expr {$dnw_x1 + 1.03}] [expr {$dnw_y2 + 0.4}] \
-        [expr {$dnw_x2 - 1.03}] [expr {$dnw_y1 - 0.4}] [expr {$dnw_x2 + 0.4}] [expr {$dnw_y2 + 0.4}]] {
-    rect nwell $a $b $c $d
-}
-rect pwell [expr {$dnw_x1 + 1.03}] [expr {$dnw_y1 + 1.03}] [expr {$dnw_x2 - 1.03}] [expr {$dnw_y2 - 1.03}]
-set ring_x [expr {$dnw_x1 + 0.05}]
-rect nsd $ring_x [expr {$dnw_y1 + 0.5}] [expr {$ring_x + 0.5}] [expr {$dnw_y2 - 0.5}]
-rect nsc [expr {$ring_x + 0.165}] [expr {$dnw_y1 + 0.62}] [expr {$ring_x + 0.335}] [expr {$dnw_y2 - 0.62}]
-rect li [expr {$ring_x + 0.08}] [expr {$dnw_y1 + 0.54}] [expr {$ring_x + 0.42}] [expr {$dnw_y2 - 0.54}]
-li_to_trunk VDD [expr {$ring_x + 0.25}] [expr {$y_xn1 + 4.0}]
-
-set y0 [expr {$y_xn1 + 6.0}]
-set x_nf [mos_row 25.0 $y0 6 1 nlvt {VDD y} {t:IIN} {{VDD 0.5 1.7} {y 3.0 4.2}}]
-set tap_x [expr {$x_nf + 0.4}]
-rect psd $tap_x $y0 [expr {$tap_x + 0.5}] [expr {$y0 + 6}]
-rect psc [expr {$tap_x + 0.165}] [expr {$y0 + 0.12}] [expr {$tap_x + 0.335}] [expr {$y0 + 5.88}]
-rect li [expr {$tap_x + 0.165}] [expr {$y0 + 0.04}] [expr {$tap_x + 0.335}] [expr {$y0 + 5.96}]
-rect li [expr {$x_nf - 0.23}] [expr {$y0 + 2.5}] [expr {$tap_x + 0.335}] [expr {$y0 + 2.84}]
 
 # MIM capacitors above the rows: xc9 (n9 to VDD, 31.5 um) and xc7 (v7 to VSS, 9.85 um)
 set y_cap [expr {$nwell_y2 + 7.0}]
