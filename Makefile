@@ -10,10 +10,13 @@ export PIP_NO_CACHE_DIR := 1
 # pip refuses a system Python's site folder unless told
 PIP_INSTALL = $(PYTHON) -m pip install -q $(1) 2>/dev/null || $(PYTHON) -m pip install -q --break-system-packages $(1)
 
-.PHONY: all kit simulator numpy pytest-package test pytest signoff crossings pending clean
+.PHONY: all kit simulator numpy pytest-package test pytest signoff layout crossings pending clean
+
+MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := build/gds/xo_core.gds build/gds/fvf_mirror.gds
 
 # The whole circuit on transistors at tt, both crystal ESRs, no mismatch
-all: kit simulator numpy
+all: kit simulator numpy layout
 	signoff sim signoff/aarxo.toml osc rneg --corner tt --samples 0 -j $(JOBS)
 
 kit:
@@ -33,10 +36,19 @@ pytest-package:
 # What CI runs: the measurement scripts' tests, then every configuration's sign-off
 test: pytest signoff
 
+# Drawn blocks, one Magic script each
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl
+	@command -v magic >/dev/null || { echo "magic is not on PATH: the drawn blocks need it"; exit 1; }
+	@mkdir -p build/gds
+	$(MAGIC) $< > build/gds/$*.log 2>&1 || { tail -n 20 build/gds/$*.log; exit 1; }
+	@test -s $@ || { echo "Magic wrote no $@ (see build/gds/$*.log)"; exit 1; }
+
 pytest: numpy pytest-package
 	$(PYTHON) -m pytest -q tests
 
-signoff: kit simulator numpy
+signoff: kit simulator numpy layout
 	mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -49,7 +61,7 @@ signoff: kit simulator numpy
 CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,sf_cold,sf_hot,fs_cold,fs_hot,ff_rc_high,ss_rc_low
 CROSSING_BENCHES := osc rneg bank mirror_noise mirror_supply mirror_loops squarer
 
-crossings: kit simulator numpy
+crossings: kit simulator numpy layout
 	mkdir -p build
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  --samples 0 -j $(JOBS) --out build/crossings 2>&1 | tee build/crossings.log
