@@ -36,14 +36,20 @@ pytest-package:
 # What CI runs: the measurement scripts' tests, then every configuration's sign-off
 test: pytest signoff
 
-# Drawn blocks, one Magic script each
-layout: $(LAYOUTS)
+# Drawn blocks, one Magic script each, and the mirror's netlist with its
+# fingers joined for the macro's benches
+layout: $(LAYOUTS) build/merged/fvf_mirror.spice
 
 build/gds/%.gds: layout/%.tcl
 	@command -v magic >/dev/null || { echo "magic is not on PATH: the drawn blocks need it"; exit 1; }
 	@mkdir -p build/gds
 	$(MAGIC) $< > build/gds/$*.log 2>&1 || { tail -n 20 build/gds/$*.log; exit 1; }
 	@test -s $@ || { echo "Magic wrote no $@ (see build/gds/$*.log)"; exit 1; }
+
+build/merged/fvf_mirror.spice: build/gds/fvf_mirror.gds layout/merge_fingers.py
+	signoff extract signoff/fvf_mirror.toml fvf_mirror
+	@mkdir -p build/merged
+	$(PYTHON) layout/merge_fingers.py build/extracted/fvf_mirror.spice $@
 
 pytest: numpy pytest-package
 	$(PYTHON) -m pytest -q tests
