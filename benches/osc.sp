@@ -13,8 +13,9 @@ vdd VDD 0 pwl(0 0 {tramp} {vdd})
 vddb VDDB 0 pwl(0 0 {tramp} {vdd})
 vddr VDDR 0 dc {vdd}
 
-* Reference current with its source impedance
-iref 0 IREF dc 10u
+* Reference current with its source impedance, ramped with the supply
+* The transient takes the ramp; the compliance sweep takes the DC value.
+iref 0 IREF dc 10u pwl(0 0 {tramp} 10u)
 rref IREF 0 10Meg
 cref IREF 0 1p
 
@@ -55,6 +56,7 @@ vrep outrep 0 dc 0.4
 .control
 set num_threads=1
 save v(xi) v(xo) v(clk) v(vdd) v(xdut.vdet) v(xdut.vset) v(xdut.reg) vdd#branch vrep#branch
+save v(IREF) v(xdut.nb) v(xdut.xdet.vsr)
 * Mirror output current, through its cascode: the regulated point of the
 * mirror benches. A device probe, so it reads the schematic only.
 save @m.xdut.xmir.xp10.msky130_fd_pr__pfet_01v8_lvt[id]
@@ -69,6 +71,9 @@ meas tran vset_powerup find v(xdut.vset) at=2u
 meas tran vdet_regulated avg v(xdut.vdet) from=23u to=25u
 meas tran vset_regulated avg v(xdut.vset) from=23u to=25u
 meas tran reg_end find v(xdut.reg) at=25u
+meas tran reg_rise when v(xdut.reg)=0.8 rise=1
+let reg_rise_us = 1e6*reg_rise
+echo "reg_rise_us = $&reg_rise_us"
 meas tran vdd_end find v(vdd) at=25u
 meas tran xo_max max v(xo) from=23u to=25u
 meas tran idd avg vdd#branch from=23u to=25u
@@ -77,6 +82,17 @@ echo "idd_ua = $&idd_ua"
 meas tran iout_avg avg @m.xdut.xmir.xp10.msky130_fd_pr__pfet_01v8_lvt[id] from=23u to=25u
 let iout_ua = iout_avg*1e6
 echo "iout_ua = $&iout_ua"
+
+* Settled bias: VSET against the replica's output, NB against the IREF diode
+meas tran vsr_end avg v(xdut.xdet.vsr) from=23u to=25u
+meas tran nb_end avg v(xdut.nb) from=23u to=25u
+meas tran iref_end avg v(IREF) from=23u to=25u
+let vset_error_mv = 1000*abs(vset_regulated - vsr_end)
+let nb_error_mv = 1000*abs(nb_end - iref_end)
+let iref_headroom_v = vdd_end - iref_end
+echo "vset_error_mv = $&vset_error_mv"
+echo "nb_error_mv = $&nb_error_mv"
+echo "iref_headroom_v = $&iref_headroom_v"
 
 * Highest voltage on an off plate, start-up overshoot included
 meas tran plate_xi0 max v(xdut.xbankxi.p0) from=1u to=25u

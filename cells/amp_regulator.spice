@@ -26,22 +26,70 @@ xpc set sense VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8
 xcs set NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcset set VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* Latch, BYPASS high and REG low at power-up
-* The capacitors pull BYPASS up with VDD and hold REG down, and the weak
-* inverter that drives BYPASS lets xls win once set rises.
-xls BYPASS set nset VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Power-up hold-off: arm rises 3 to 6 us after the supply, through a weak
-* PMOS into 3.4 pF, and only then may set reach the latch. During the ramp
-* the filters charge at different rates, and the VSET side's current rose
-* above the threshold before any swing.
+* Latch, q low at power-up
+* xin2 is longer than xip2, so that with no other drive the latch rests
+* with q low, and xin1 is wider than xip1 for the same reason. xls
+* overrides xip2 once set rises and the reset has released.
+xls qb set nset VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xarm nset arm VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xpu arm VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcarm VSS arm VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xin1 REG BYPASS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xip1 REG BYPASS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xin2 BYPASS REG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xip2 BYPASS REG VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcb VDD BYPASS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcr REG VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xin1 q qb VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xip1 q qb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xin2 qb q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xip2 qb q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcb VDD qb sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcr q VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+
+* Outputs
+* REG follows the latch at once. BYPASS falls about 4 us later: REG ends
+* the detector's power-up charge, which moves the regulated amplitude and
+* with it the pair's common source, and that step reaches VSET through the
+* pair's 3 pF of gate. A filter that is opened before the step has settled
+* keeps the error for its whole time constant (0.6 ms for VSET). qd falls
+* at about 0.25 uA, a copy of IREF, through 1 pF, and resets at once.
+xron REG qb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrop REG qb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xqn qd q qs VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqs qs NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xqp qd q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcq qd VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* long devices keep the crowbar current small while qd falls slowly
+xdbn qdb qd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xdbp qdb qd VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbyn BYPASS qdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbyp BYPASS qdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.52 ps=2.52
+
+* Power-on reset
+* While hold is high, xrr holds q low, xrb holds qb high and arm
+* keeps set away from the latch. hold is pinned to VDD until the supply
+* detector trips, then falls at about 0.25 uA, a copy of IREF, through
+* 1 pF, which releases the latch about 4 us after the supply at tt.
+* The hold-off therefore starts only once the supply and the bias are up,
+* and lasts long enough for NB and the set-point replica to settle.
+xrr q hold VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrb qb arm VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* supply detector
+* xdn sees 0.6 of VDD against an LVT load, so ready rises near 1.05 V at
+* ss_cold. The ready inverter is ratioed towards low,
+* since lvn sits between the rails while the supply is below a threshold.
+* about 1 MOhm in all, 1.8 uA at 1.8 V
+xrd1 VDD lvl VSS sky130_fd_pr__res_high_po w=0.35 l=400
+xrd2 lvl VSS VSS sky130_fd_pr__res_high_po w=0.35 l=600
+xdn lvn lvl VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdl lvn VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrn ready lvn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrp ready lvn VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* hold-off
+* xhr is a plain PMOS at L=0.5: an LVT one leaked more than the sink at
+* ff_hot and held the reset for good.
+xhr hold ready VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* about 0.25 uA, against 1 pF
+* A single W=0.42 L=20 device stops the transient's first step at ss_cold.
+xhd hold NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xch VDD hold sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* long devices keep the crowbar current small while hold falls slowly
+xan arm hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xap arm hold VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends amp_regulator
