@@ -44,12 +44,14 @@ xbip bypass_n BYPASS VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=
 * IREF alone takes about 5 us to charge the 75 pF of NB filter and sink
 * gates, so the core current arrived after the supply ramp and drove XO to
 * VDD in 0.5 us, which lifted the off bank plates above 2 V. While the
-* bypass is closed and the diode is below an NMOS threshold, xkp adds about
-* 100 uA; the last 0.2 to 0.3 V is left to IREF, so the kick stops below
-* the diode's level at every corner. xke's well is on its source, so that
-* its drain junction never clamps the diode while VDD is below it.
-xks kn IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xkl kn VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* bypass is closed, xkp adds 100 to 200 uA until a copy of the diode (xks)
+* carries what 200 kOhm from VDD gives at the inverter's threshold, 3.5 to
+* 6 uA. That is always less than IREF, so the kick stops 20 to 40 mV below
+* the diode's level and IREF settles the rest. xke's well is on its source,
+* so that its drain junction never clamps the diode while VDD is below it.
+xks kn IREF VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xkr kr kn VSS sky130_fd_pr__res_high_po w=0.35 l=207
+xkg kr bypass_n VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xkin kick_n kn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkip kick_n kn VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkp ke kick_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
