@@ -50,7 +50,8 @@ xron REG qb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xrop REG qb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xqn qd q qs VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqs qs NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xqp qd q VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* LVT for the same reason as xhr below
+xqp qd q VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcq qd VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * long devices keep the crowbar current small while qd falls slowly
 xdbn qdb qd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -81,9 +82,11 @@ xrn ready lvn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 xrp ready lvn VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * hold-off
-* xhr is a plain PMOS at L=0.5: an LVT one leaked more than the sink at
-* ff_hot and held the reset for good.
-xhr hold ready VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* xhr is LVT, since a plain PMOS could not hold hold up against the sink
+* below 0.9 V at ss_cold, and the reset then let go during slow ramps. It
+* is narrow and long: at W=1 L=0.35 its leakage beat the sink at ff_hot
+* and held the reset for good.
+xhr hold ready VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * about 0.25 uA, against 1 pF
 * A single W=0.42 L=20 device stops the transient's first step at ss_cold.
 xhd hold NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
