@@ -77,23 +77,18 @@ xrx vbi vsf VSS sky130_fd_pr__res_high_po w=0.35 l=54.8
 xsf VDD IREF vsf VSS sky130_fd_pr__nfet_01v8_lvt w=32 l=2 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 xsfs vsf NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* VBD low-pass, 230 kOhm and 34 pF, corner near 20 kHz
+* VBD low-pass, 230 kOhm and 10 pF, corner near 55 kHz
 * The mirrored branch puts about 160 nV/rtHz on vbi at 100 kHz (the copy's
 * and the PMOS pair's noise through xrx), against 53 for the first cut's
 * pin follower. R stays small because the detector's gate bias string
 * returns a few nA of rectified current to VBD at full swing: through
-* 1.9 MOhm that moved VBD, and so VSET against the replica, by 8 mV.
+* 1.9 MOhm that moved VBD, and so VSET against the replica, by 8 mV. C stays
+* small because vbi charges it through 58 kOhm at power-up: with 34 pF VBD
+* was still rising when the detector froze VSET.
 xrv vbi VBD VSS sky130_fd_pr__res_high_po w=0.35 l=240
 xcv1 VSS VBD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcv2 VSS VBD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcv3 VSS VBD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcv4 VSS VBD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcv5 VSS VBD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcv6 VSS VBD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcv7 VSS VBD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcv8 VSS VBD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcv9 VSS VBD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcv10 VSS VBD VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * start-up bypass, with NB's
 xsvn vbi BYPASS VBD VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xsvp vbi bypass_n VBD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
