@@ -4,7 +4,7 @@
 
 * Bias and amplitude loop
 xbias VDD VSS IREF bypass nb vbd bias_ref
-xdet VDD VSS XI vbd nb reg vdet vset amp_detector
+xdet VDD VSS XI vbd nb reg bypass vdet vset amp_detector
 xreg VDD VSS vdet vset nb iin reg bypass amp_regulator
 xmir VDD VSS iin XO nb fvf_mirror
 

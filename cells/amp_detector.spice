@@ -1,54 +1,123 @@
 * AC-coupled PMOS peak detector of the XI swing, with its set-point replica
 
-.subckt amp_detector VDD VSS XI VBD NB REG VDET VSET
+.subckt amp_detector VDD VSS XI VBD NB REG BYPASS VDET VSET
 
 * Coupling and gate bias
-* 1 pF from XI; 1.1 MOhm to VBD gives 1.1 us to settle at power-up and
-* draws no DC current from the crystal pins
-xcin dg XI sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xrb1 VBD nb1 VSS sky130_fd_pr__res_high_po w=0.35 l=300
-xrb2 nb1 nb2 VSS sky130_fd_pr__res_high_po w=0.35 l=300
-xrb3 nb2 nb3 VSS sky130_fd_pr__res_high_po w=0.35 l=300
-xrb4 nb3 dg VSS sky130_fd_pr__res_high_po w=0.35 l=300
+* 20 pF against 13 MOhm puts about 3 nV/rtHz on dg at 100 kHz, since above
+* the 600 Hz corner the network's noise falls as 1/(C sqrt(R)). VBD's own
+* noise is filtered by the same corner. No DC current flows from the pin.
+xcin1 dg XI sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcin2 dg XI sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcin3 dg XI sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcin4 dg XI sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xrb1 VBD nb1 VSS sky130_fd_pr__res_high_po w=0.35 l=1200
+xrb2 nb1 nb2 VSS sky130_fd_pr__res_high_po w=0.35 l=1200
+xrb3 nb2 nb3 VSS sky130_fd_pr__res_high_po w=0.35 l=1200
+xrb4 nb3 nb4 VSS sky130_fd_pr__res_high_po w=0.35 l=1200
+xrb5 nb4 nb5 VSS sky130_fd_pr__res_high_po w=0.35 l=1200
+xrb6 nb5 nb6 VSS sky130_fd_pr__res_high_po w=0.35 l=1200
+xrb7 nb6 nb7 VSS sky130_fd_pr__res_high_po w=0.35 l=1200
+xrb8 nb7 nb8 VSS sky130_fd_pr__res_high_po w=0.35 l=1200
+xrb9 nb8 nb9 VSS sky130_fd_pr__res_high_po w=0.35 l=1200
+xrb10 nb9 nb10 VSS sky130_fd_pr__res_high_po w=0.35 l=1200
+xrb11 nb10 dg VSS sky130_fd_pr__res_high_po w=0.35 l=1200
+* power-up bypass of the 260 us network, 47 kOhm and a transmission gate
+* It stays closed for about 8 us after REG rises, so that dg follows XI's DC
+* level, which falls by 0.15 V over the first microseconds of regulation
+* (class-C operation). Opened with REG, dg kept that step for the network's
+* 260 us and the loop regulated at half the swing. The resistor and the
+* capacitor on nbb keep the swing on dg out of VBD, which had moved VSET by
+* 35 mV before REG set.
+xrbb dg nbb VSS sky130_fd_pr__res_high_po w=0.35 l=47
+xcbb VSS nbb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xbdp nbb hold VBD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbdn nbb track VBD VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* REG delayed by 4 MOhm into about 6 pF, then squared up
+xrd1 REG rd1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrd2 rd1 rd2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrd3 rd2 rd3 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrd4 rd3 rdly VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xcd1 VSS rdly VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcd2 VSS rdly VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* long inverters, to limit the crowbar current while rdly rises slowly
+xin1 track rdly VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xip1 track rdly VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xin2 hold track VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xip2 hold track VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.42 ps=2.42
 
 * PMOS bias for the follower loads
-* Every load is cascoded, from pbl 0.2 V below pb, and so is the sink, since
+* Every load is cascoded, from pbl 0.3 V below pb, and so is the sink, since
 * pb follows VDD. A 1% change in the replica's current moves VSET by 0.3 mV,
 * and 1 mV of VSET is 0.35% of the core current.
-xnbp pbc NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* large, since its noise reaches the loads through the cascode line
+xnbp pbc NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnbc pbl NB pbc VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xrpc pb pbl VSS sky130_fd_pr__res_high_po w=0.35 l=42
+xrpc pb pbl VSS sky130_fd_pr__res_high_po w=0.35 l=70
 xpbp pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* pb low-pass for the loads, 10 MOhm and about 20 pF to VDD
+* The loads copy pb seven times over, and the NB sink's flicker noise on pb
+* put 23 nV/rtHz on VDET. Above the 800 Hz corner the filter's own noise on
+* pbf falls as 1/(C sqrt(R)); 2.2 MOhm and 9 pF still gave 8 nV on VDET.
+xrpf1 pb pf1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrpf2 pf1 pf2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrpf3 pf2 pf3 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrpf4 pf3 pf4 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrpf5 pf4 pf5 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrpf6 pf5 pf6 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrpf7 pf6 pf7 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrpf8 pf7 pf8 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrpf9 pf8 pf9 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrpf10 pf9 pbf VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xcpf1 VDD pbf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcpf2 VDD pbf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcpf3 VDD pbf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcpf4 VDD pbf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcpf5 VDD pbf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcpf6 VDD pbf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* power-up bypass of the pb filter
+xbpp pbf REG pb VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbpn pbf BYPASS pb VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Rectifier
-* The follower pulls sd down on each negative peak of XI, so sd falls as the
-* swing grows; 2.5 uA recharges 4 pF by 25 mV a cycle.
+* The follower pulls VDET down on each negative peak of XI, so VDET falls as
+* the swing grows. 35 uA keeps its noise near 3 nV/rtHz.
 * Wide, so that it stays in weak inversion at the peak current that refills
-* xch (ten times the mean); a narrow one added 0.3 V of offset to the
-* detected swing. Body on the source, so that VDD moves no threshold.
-xpsf VSS dg sd sd sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-xpl1 sq1 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xpc1 sd pbl sq1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* power-up charge of sd, 10 uA more while REG is low
-* Without it VSET, charged through its bypass, rose faster than VDET, and
-* the VSET side's current set REG during the supply ramp, before any swing.
-xpre1 sq3 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=2 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xpre2 sd REG sq3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xch1 sd VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-xch2 sd VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
-* ripple filter, 50 kOhm and 2 pF with the pair's 5 pF, corner near 450 kHz
-xrf sd VDET VSS sky130_fd_pr__res_high_po w=0.35 l=54
-xcf VDET VSS sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
+* the hold capacitor; a narrow one adds offset to the detected swing. Body on
+* the source, so that VDD moves no threshold.
+xpsf VSS dg VDET VDET sky130_fd_pr__pfet_01v8_lvt w=320 l=0.5 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9
+xpl1 sq1 pbf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=56 l=2 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9
+xpc1 VDET pbl sq1 VDD sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9
+* power-up charge of VDET, 40 uA more while REG is low
+* VSET, charged through its bypass, must not rise faster than VDET, or the
+* VSET side's current sets REG during the supply ramp, before any swing.
+xpre1 sq3 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xpre2 VDET REG sq3 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* hold, about 70 pF, on VDET itself
+* 35 uA recharges it by 21 mV a cycle. A ripple resistor in series would add
+* its own noise in full at 100 kHz (680 Ohm gave 3.5 nV/rtHz with its heads),
+* and a low-pass below a few MHz would be a pole of the amplitude loop.
+xch1 VSS VDET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xch2 VSS VDET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xch3 VSS VDET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xch4 VSS VDET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xch5 VSS VDET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xch6 VSS VDET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xch7 VSS VDET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xch8 VSS VDET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xch9 VSS VDET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xch10 VSS VDET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xch11 VSS VDET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xch12 VSS VDET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * Set-point replica
-* The detector's follower scaled 16 times, at the same density with no
-* swing. The 20 uA that its loads add flows down through xrp, so VSET sits
-* I*Rp below the detector's no-swing level, and the loop regulates where the
-* swing takes VDET there. Through the bypass, the replica's 40 uA charges
-* the VSET filter in about 1 us at power-up.
-xprep VSS VBD sr sr sky130_fd_pr__pfet_01v8_lvt w=320 l=0.5 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9
-xpl2 sq2 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1
-xpc2 sr pbl sq2 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1
+* Half the detector's follower at the same density, with no swing. The 20 uA
+* that its loads add flows down through xrp, so VSET sits I*Rp below the
+* detector's no-swing level, and the loop regulates where the swing takes
+* VDET there. Through the bypass the replica's 17.5 uA charges the VSET
+* filter in about 2 us at power-up.
+xprep VSS VBD sr sr sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
+xpl2 sq2 pbf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=2 nf=8 ad=8.7 as=10.9 pd=62.3 ps=77.9
+xpc2 sr pbl sq2 VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=8 ad=8.7 as=10.9 pd=62.3 ps=77.9
 * about 3.9 kOhm, 0.078 V at 20 uA, trimmed so that ESR 80 and 20 Ohm land
 * inside 0.5 to 0.9 Vpp at every corner
 xrp sr vsr VSS sky130_fd_pr__res_high_po w=1 l=10.7
@@ -107,7 +176,8 @@ xcs6 VSS VSET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.
 xcs7 VSS VSET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcs8 VSS VSET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcs9 VSS VSET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* start-up bypass; a PMOS passes VSET near 1 V with REG low
+* start-up bypass, a transmission gate closed while REG is low
 xsw VSET REG vsr VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswn VSET BYPASS vsr VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends amp_detector

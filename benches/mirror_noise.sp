@@ -1,0 +1,88 @@
+Aarxo mirror output noise at 100 kHz over the regulated range, detector in circuit
+
+* Reference, bias, detector, regulator and mirror. The amplitude loop is
+* opened only by vshift, a noiseless DC source between the detector's VDET
+* and the regulator's input, so the detector, its bias network and VBD all
+* reach the output. XI is held at a DC level by a noiseless source and the
+* mirror output at the regulated XO level.
+.param xo_level=0.4
+
+vdd VDD 0 {vdd}
+
+* Reference current with its source impedance, whose noise counts
+iref 0 IREF dc 10u
+rref IREF 0 10Meg
+cref IREF 0 1p
+
+xbias VDD 0 IREF bypass nb vbd bias_ref
+xdet VDD 0 xi vbd nb reg bypass vdet_out vset amp_detector
+xreg VDD 0 vdet vset nb iin reg bypass amp_regulator
+xmir VDD 0 iin iout nb fvf_mirror
+
+* Loop opened by a DC level shift, VDET = detector output + shift
+vshift vdet vdet_out dc 0
+
+* XI at its DC level, no swing
+vxi xi 0 dc {xo_level} ac 1
+
+* Output held at the regulated XO level; hsense gives 1 V per A, noiselessly
+vxo xo 0 {xo_level}
+vsense iout xo 0
+hsense sense 0 vsense 1
+
+* regulated state of the latch: REG high, bypasses open
+.nodeset v(reg)={vdd} v(bypass)=0
+
+.control
+set num_threads=1
+set width=400
+
+* Shift against output current
+* The range holds every corner's regulated current with margin, 50 uA at
+* ESR 20 up to about 320 uA at ESR 80 at ss.
+dc vshift -0.6 0.6 0.002
+let iout_ua = 1e6*i(vsense)
+meas dc shift_40 when iout_ua=40 cross=1
+meas dc shift_70 when iout_ua=70 cross=1
+meas dc shift_110 when iout_ua=110 cross=1
+meas dc shift_160 when iout_ua=160 cross=1
+meas dc shift_220 when iout_ua=220 cross=1
+meas dc shift_290 when iout_ua=290 cross=1
+meas dc shift_340 when iout_ua=340 cross=1
+set shifts = ( $&shift_40 $&shift_70 $&shift_110 $&shift_160 $&shift_220 $&shift_290 $&shift_340 )
+
+* Noise at each point, keeping the worst
+set worst_pa = 0
+set worst_shift = 0
+foreach shift $shifts
+  alter vshift dc = $shift
+  op
+  let regulated = v(reg) gt 0.5*v(vdd) and v(bypass) lt 0.5*v(vdd)
+  if regulated = 0
+    echo "error: the latch is not in its regulated state at shift $shift"
+    quit 1
+  end
+  let point_ua = 1e6*i(vsense)
+  set point_ua = $&point_ua
+  noise v(sense) vxi dec 1 100k 100k 1
+  let point_pa = 1e12*onoise_spectrum
+  set point_pa = $&point_pa
+  echo "point: shift $shift V, iout $point_ua uA, $point_pa pA/rtHz"
+  if $point_pa gt $worst_pa
+    set worst_pa = $point_pa
+    set worst_shift = $shift
+  end
+end
+
+* Worst point again, for its contributors
+alter vshift dc = $worst_shift
+op
+let iout_ua = 1e6*i(vsense)
+echo "iout_ua = $&iout_ua"
+noise v(sense) vxi dec 1 100k 100k 1
+let in_pa = 1e12*onoise_spectrum
+echo "in_pa = $&in_pa"
+print all > noise_contrib.txt
+.endc
+
+.end
