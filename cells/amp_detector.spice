@@ -3,13 +3,15 @@
 .subckt amp_detector VDD VSS XI VBD NB REG BYPASS VDET VSET
 
 * Coupling and gate bias
-* 20 pF against 13 MOhm puts about 3 nV/rtHz on dg at 100 kHz, since above
-* the 600 Hz corner the network's noise falls as 1/(C sqrt(R)). VBD's own
+* 30 pF against 13 MOhm puts about 2 nV/rtHz on dg at 100 kHz, since above
+* the 400 Hz corner the network's noise falls as 1/(C sqrt(R)). VBD's own
 * noise is filtered by the same corner. No DC current flows from the pin.
 xcin1 dg XI sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcin2 dg XI sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcin3 dg XI sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xcin4 dg XI sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcin5 dg XI sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcin6 dg XI sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xrb1 VBD nb1 VSS sky130_fd_pr__res_high_po w=0.35 l=1200
 xrb2 nb1 nb2 VSS sky130_fd_pr__res_high_po w=0.35 l=1200
 xrb3 nb2 nb3 VSS sky130_fd_pr__res_high_po w=0.35 l=1200
@@ -21,24 +23,38 @@ xrb8 nb7 nb8 VSS sky130_fd_pr__res_high_po w=0.35 l=1200
 xrb9 nb8 nb9 VSS sky130_fd_pr__res_high_po w=0.35 l=1200
 xrb10 nb9 nb10 VSS sky130_fd_pr__res_high_po w=0.35 l=1200
 xrb11 nb10 dg VSS sky130_fd_pr__res_high_po w=0.35 l=1200
-* power-up bypass of the 260 us network, 47 kOhm and a transmission gate
-* It stays closed for about 8 us after REG rises, so that dg follows XI's DC
-* level, which falls by 0.15 V over the first microseconds of regulation
-* (class-C operation). Opened with REG, dg kept that step for the network's
-* 260 us and the loop regulated at half the swing. The resistor and the
-* capacitor on nbb keep the swing on dg out of VBD, which had moved VSET by
-* 35 mV before REG set.
-xrbb dg nbb VSS sky130_fd_pr__res_high_po w=0.35 l=47
-xcbb VSS nbb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=15 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xbdp nbb hold VBD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbdn nbb track VBD VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* REG delayed by 4 MOhm into about 6 pF, then squared up
+* power-up bypass of the 400 us network, 22 kOhm and transmission gates
+* It stays closed for about 25 us after REG rises, so that dg follows XI's DC
+* level, which falls by up to 0.3 V over the first 15 us of regulation as the
+* core turns class C. Opened with REG, dg kept that step for the network's
+* 400 us and the loop regulated at half the swing.
+* A gate on both ends, so that the open path hangs no resistor on dg: the
+* 22 kOhm alone, through the capacitor, would add 3 nV/rtHz there. The 20 pF
+* on nbb keeps the swing on dg out of VBD, whose dip had moved VSET by 35 mV.
+xbdp1 dg hold nbs VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbdn1 dg track nbs VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrbb nbs nbb VSS sky130_fd_pr__res_high_po w=0.35 l=22
+xcbb1 VSS nbb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xcbb2 VSS nbb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xcbb3 VSS nbb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xcbb4 VSS nbb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xcbb5 VSS nbb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xcbb6 VSS nbb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=15 ad=8.7 as=8.7 pd=60.58 ps=60.58
+xbdp2 nbb hold VBD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbdn2 nbb track VBD VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* REG delayed by 8 MOhm into about 12 pF, then squared up
 xrd1 REG rd1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 xrd2 rd1 rd2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 xrd3 rd2 rd3 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrd4 rd3 rdly VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrd4 rd3 rd4 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrd5 rd4 rd5 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrd6 rd5 rd6 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrd7 rd6 rd7 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrd8 rd7 rdly VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 xcd1 VSS rdly VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcd2 VSS rdly VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcd3 VSS rdly VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcd4 VSS rdly VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * long inverters, to limit the crowbar current while rdly rises slowly
 xin1 track rdly VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xip1 track rdly VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -55,7 +71,7 @@ xnbc pbl NB pbc VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58
 xrpc pb pbl VSS sky130_fd_pr__res_high_po w=0.35 l=70
 xpbp pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * pb low-pass for the loads, 10 MOhm and about 20 pF to VDD
-* The loads copy pb seven times over, and the NB sink's flicker noise on pb
+* The loads copy pb up to 16 times over, and the NB sink's flicker noise on pb
 * put 23 nV/rtHz on VDET. Above the 800 Hz corner the filter's own noise on
 * pbf falls as 1/(C sqrt(R)); 2.2 MOhm and 9 pF still gave 8 nV on VDET.
 xrpf1 pb pf1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
@@ -80,20 +96,20 @@ xbpn pbf BYPASS pb VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd
 
 * Rectifier
 * The follower pulls VDET down on each negative peak of XI, so VDET falls as
-* the swing grows. 35 uA keeps its noise near 3 nV/rtHz.
+* the swing grows. 80 uA keeps its noise near 2 nV/rtHz.
 * Wide, so that it stays in weak inversion at the peak current that refills
 * the hold capacitor; a narrow one adds offset to the detected swing. Body on
 * the source, so that VDD moves no threshold.
-xpsf VSS dg VDET VDET sky130_fd_pr__pfet_01v8_lvt w=320 l=0.5 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9
-xpl1 sq1 pbf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=56 l=2 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9
-xpc1 VDET pbl sq1 VDD sky130_fd_pr__pfet_01v8_lvt w=56 l=1 nf=8 ad=8.12 as=10.15 pd=58.32 ps=72.9
+xpsf VSS dg VDET VDET sky130_fd_pr__pfet_01v8_lvt w=640 l=0.5 nf=64 ad=92.8 as=95.7 pd=658.6 ps=679.1
+xpl1 sq1 pbf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=2 nf=16 ad=18.56 as=20.88 pd=148.6 ps=167.2
+xpc1 VDET pbl sq1 VDD sky130_fd_pr__pfet_01v8_lvt w=128 l=1 nf=16 ad=18.56 as=20.88 pd=148.6 ps=167.2
 * power-up charge of VDET, 40 uA more while REG is low
 * VSET, charged through its bypass, must not rise faster than VDET, or the
 * VSET side's current sets REG during the supply ramp, before any swing.
 xpre1 sq3 pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
 xpre2 VDET REG sq3 VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-* hold, about 70 pF, on VDET itself
-* 35 uA recharges it by 21 mV a cycle. A ripple resistor in series would add
+* hold, about 100 pF, on VDET itself
+* 80 uA recharges it by 33 mV a cycle. A ripple resistor in series would add
 * its own noise in full at 100 kHz (680 Ohm gave 3.5 nV/rtHz with its heads),
 * and a low-pass below a few MHz would be a pole of the amplitude loop.
 xch1 VSS VDET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -108,19 +124,24 @@ xch9 VSS VDET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=8
 xch10 VSS VDET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xch11 VSS VDET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xch12 VSS VDET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xch13 VSS VDET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xch14 VSS VDET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xch15 VSS VDET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xch16 VSS VDET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xch17 VSS VDET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 
 * Set-point replica
 * Half the detector's follower at the same density, with no swing. The 20 uA
 * that its loads add flows down through xrp, so VSET sits I*Rp below the
 * detector's no-swing level, and the loop regulates where the swing takes
-* VDET there. Through the bypass the replica's 17.5 uA charges the VSET
-* filter in about 2 us at power-up.
-xprep VSS VBD sr sr sky130_fd_pr__pfet_01v8_lvt w=160 l=0.5 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
-xpl2 sq2 pbf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=2 nf=8 ad=8.7 as=10.9 pd=62.3 ps=77.9
-xpc2 sr pbl sq2 VDD sky130_fd_pr__pfet_01v8_lvt w=60 l=1 nf=8 ad=8.7 as=10.9 pd=62.3 ps=77.9
-* about 3.9 kOhm, 0.078 V at 20 uA, trimmed so that ESR 80 and 20 Ohm land
+* VDET there. Through the bypass the replica's 40 uA charges the VSET
+* filter in about 1 us at power-up.
+xprep VSS VBD sr sr sky130_fd_pr__pfet_01v8_lvt w=320 l=0.5 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9
+xpl2 sq2 pbf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1
+xpc2 sr pbl sq2 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1
+* about 5.7 kOhm, 0.11 V at 20 uA, trimmed so that ESR 80 and 20 Ohm land
 * inside 0.5 to 0.9 Vpp at every corner
-xrp sr vsr VSS sky130_fd_pr__res_high_po w=1 l=10.7
+xrp sr vsr VSS sky130_fd_pr__res_high_po w=1 l=15
 xnrp vsr NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * VSET low-pass, 20 MOhm and 30 pF, corner near 270 Hz
