@@ -19,13 +19,13 @@ ERROR_LINE = re.compile(r"^\s*error\b|simulation\(s\) aborted|no such vector|mea
 CRYSTALS = {"scaled": 113.6e-6, "real": 10.998e-3}
 ESRS = (20.0, 80.0)
 
-# Forced-current runs: core currents, and two XI amplitudes a run
-RN_CURRENTS = (35e-6, 80e-6, 180e-6, 400e-6)
+# Forced-current runs: three core currents at two XI amplitudes each
+RN_CURRENTS = (40e-6, 120e-6, 360e-6)
 RN_AMPLITUDES = (0.5, 0.85)
 # drive current per volt of XI swing, peak per peak to peak, near code 32
 DRIVE_PER_VPP = 1.94e-3
-RN_FIRST_S = 12e-6
-RN_SECOND_S = 9e-6
+RN_LEVEL_S = 8e-6
+RN_FAST_S = 3e-6
 RN_WINDOW_CYCLES = 24
 
 # Detector run: static levels, then a small step up and back down at the middle level
@@ -301,25 +301,27 @@ def write_deck(path, template, header, netlist, parameters, extra=()):
 
 
 def forced_runs(workdir, header, netlist, template):
+    """One run a current and a drive level, each from the operating point with no swing."""
     points = []
     period = 1.0 / FREQUENCY
-    first_end = round(RN_FIRST_S / period) * period
-    second_end = first_end + round(RN_SECOND_S / period) * period
+    end = round(RN_LEVEL_S / period) * period
     for index, current in enumerate(RN_CURRENTS):
-        drives = [DRIVE_PER_VPP * amplitude for amplitude in RN_AMPLITUDES]
-        deck = workdir / f"amp_loop_rn{index}.sp"
-        write_deck(deck, template, header, netlist,
-                   {"ibias": current, "idrive1": drives[0], "idrive2": drives[1],
-                    "fdrive": FREQUENCY, "tstep": first_end, "tstop": second_end})
-        wave = workdir / "amp_loop_rn.txt"
-        wave.unlink(missing_ok=True)
-        run_ngspice(deck, workdir)
-        time, xi, xo, iout = read_columns(wave, ["time", "v(xi)", "v(xo)", "i(vsense)"])
-        wave.rename(workdir / f"amp_loop_rn{index}.txt")
-        label = f"forced run at {current * 1e6:g} uA"
-        low = settled_rn(time, xi, xo, iout, first_end, drives[0], label + ", first level")
-        high = settled_rn(time, xi, xo, iout, second_end, drives[1], label + ", second level")
-        points.append((low, high))
+        levels = []
+        for level, amplitude in enumerate(RN_AMPLITUDES):
+            drive = DRIVE_PER_VPP * amplitude
+            name = f"amp_loop_rn{index}_{level}"
+            deck = workdir / f"{name}.sp"
+            write_deck(deck, template, header, netlist,
+                       {"ibias": current, "idrive": drive, "fdrive": FREQUENCY, "tfast": RN_FAST_S,
+                        "tstop": end})
+            wave = workdir / "amp_loop_rn.txt"
+            wave.unlink(missing_ok=True)
+            run_ngspice(deck, workdir)
+            time, xi, xo, iout = read_columns(wave, ["time", "v(xi)", "v(xo)", "i(vsense)"])
+            wave.rename(workdir / f"{name}.txt")
+            label = f"forced run at {current * 1e6:g} uA and {amplitude:g} Vpp"
+            levels.append(settled_rn(time, xi, xo, iout, end, drive, label))
+        points.append(tuple(levels))
     return points
 
 

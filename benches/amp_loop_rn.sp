@@ -1,7 +1,7 @@
 Aarxo core under a forced 24 MHz current, for its large-signal negative resistance
 
-* amp_loop.py writes the .param line of ibias, the two drive levels and the
-* times, and reads amp_loop_rn.txt. The crystal's motional arm is replaced by
+* amp_loop.py writes the .param line of ibias, the drive, the speed-up time
+* and the run's length, and reads amp_loop_rn.txt. The motional arm is replaced by
 * a sinusoidal current between XI and XO; its shunt capacitance stays. The
 * core takes its current from the mirror, fed with ibias/5 at its input.
 
@@ -31,8 +31,16 @@ cwxi XI 0 30f
 cwxo XO 0 30f
 c0 XI XO 2p
 
-* Drive: idrive1 until tstep, then idrive2, switched at a zero crossing
-bdrive XO XI i = (time < tstep ? idrive1 : idrive2) * sin(6.283185307179586*fdrive*time)
+* XI's DC level falls by up to 0.3 V as the core turns class C, through the
+* 200 kOhm bias resistor, which took more than 10 us at ss_hot. A bench switch
+* of 5 kOhm across that resistor brings it there in the first 3 us and then
+* opens, before the measurement window; no DC current flows in it at rest.
+sfast XI XO fast 0 fastswitch
+.model fastswitch sw vt=0.5 vh=0.1 ron=5k roff=1e15
+vfast fast 0 pwl(0 1 {tfast} 1 {tfast + 5e-8} 0)
+
+* Drive in place of the motional arm
+idrive XO XI dc 0 sin(0 {idrive} {fdrive})
 
 .control
 set num_threads=1

@@ -9,7 +9,7 @@ Aarxo amplitude loop, set-point step in the scaled-crystal oscillator
 .param cm=0.4p c0x=2p
 .param fs={24e6/sqrt(1 + cm/(c0x + 10p))}
 .param lm={1/(39.4784176*fs*fs*cm)}
-.param tramp=1u tstep=30u vstep=-10m
+.param tramp=1u tstep=45u vstep=-20m
 
 vdd VDD 0 pwl(0 0 {tramp} {vdd})
 vddb VDDB 0 pwl(0 0 {tramp} {vdd})
@@ -63,7 +63,7 @@ cclk CLK 0 20f
 .control
 set num_threads=1
 save v(xi) v(vdet) v(vset) v(reg)
-tran 0.5n 45u 0 0.5n
+tran 0.5n 60u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata amp_loop_step.txt v(xi) v(vdet)

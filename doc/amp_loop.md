@@ -1,0 +1,59 @@
+# Amplitude loop margin
+
+The `amp_loop` bench gives the phase margin of the amplitude loop with the scaled and the real crystal. It
+does not simulate the crystal. It measures the three blocks of the loop on their own, at the corner, and
+composes the loop gain from them. `benches/amp_loop.py` runs the decks through `$SIGNOFF_HEADER` and
+`$SIGNOFF_NETLIST` and prints `pm_scaled_deg` and `pm_real_deg`, each the worst over ESR 20 and 80 Ohm
+and over both directions of the detector's step.
+
+## Method
+
+Near the regulated point the XI amplitude A obeys dA/dt = A (R_n(I, A) - Rm) / (2 Lm), where R_n is the
+large-signal negative resistance of the circuit between the crystal pins and I is the core current. With
+R_n = Rm at the operating point (I0, A0), a small change of I moves A through one pole:
+
+| Quantity | Value |
+|---|---|
+| envelope pole | p_env = A0 \|dR_n/dA\| / (2 Lm) |
+| plant gain, A per I | K = (dR_n/dI) / \|dR_n/dA\| |
+| loop gain | L(s) = -g_reg(s) H_det(s) K p_env / (s + p_env) |
+
+g_reg is the small-signal transconductance from VDET to the core current and H_det the detector's response
+from XI amplitude to VDET, which is negative. The crystals differ only in Lm (113.6 uH scaled, 10.998 mH
+real), so one set of block runs gives both margins.
+
+The three runs are:
+
+1. **Negative resistance** (`amp_loop_rn.sp`). The core, both pin loads and banks at code 32, the mirror and
+   the crystal's shunt capacitance, with a 24 MHz sinusoidal current between XI and XO in place of the
+   motional arm. The mirror's input is fed with I/5, so the core sees the mirror's own output impedance.
+   Three core currents (40, 120 and 360 uA) each get two runs, with drives for about 0.5 and 0.85 Vpp on
+   XI. R_n is the real part of the fundamental of V(XI, XO) over the drive current, in the last 24 cycles
+   of an 8 us run. XI's DC level falls by up to 0.3 V as the core turns class C, through the 200 kOhm bias
+   resistor, which took more than 10 us at ss_hot. A 5 kOhm bench switch across that resistor brings it
+   there in the first 3 us and then opens. No DC current flows in it at rest, so it moves no operating
+   point. The point counts only if R_n moved by less than 1 Ohm (or 2%) and the swing by less than 0.5%
+   over the 24 cycles before.
+2. **Detector** (`amp_loop_det.sp`). The detector on its own bias lines in the regulated state, with XI
+   driven by a 24 MHz carrier whose amplitude steps through 0.4 to 1.0 Vpp. The static levels give VDET(A).
+   A 5% step up and back down at 0.7 Vpp gives H_det(f) from the one-cycle mean of VDET, as
+   H(s) = s times the integral of the step response plus its final value, and each direction is composed
+   separately.
+3. **Regulator and mirror** (`amp_loop_reg.sp`). Bias, detector (for VSET), regulator and mirror with the
+   loop opened by a noiseless DC source at VDET, which also carries the AC input. A DC sweep gives the
+   core current against VDET, and `.ac` at eight currents from 30 to 450 uA gives g_reg(f).
+
+The operating point at each ESR solves R_n(I(VDET(A)), A) = Rm on those tables, with R_n linear in A
+between the two levels and quadratic in ln(I) through the three nearest currents. The bench prints A0 and
+I0 for each ESR (`a0_esr80_vpp`, `i0_esr80_ua`), which are the amplitude and core current that the osc
+bench should settle at, and the crossover frequency of each case.
+
+## Cross-check with a set-point step
+
+`benches/amp_loop_step.sp` is the osc bench's circuit with a source between the detector's VDET and the
+regulator's input that steps by -20 mV once the oscillator has settled, which lowers the set point. It runs
+outside the sign-off (45 us of the scaled crystal at ESR 80, about 6 minutes). The XI envelope's overshoot
+and 10 to 90% rise time are compared with the step response of the composed closed loop, A/v = K p_env
+g_reg / ((s + p_env)(1 + L)).
+
+RESULTS_PLACEHOLDER
