@@ -26,6 +26,11 @@ RN_AMPLITUDES = (0.5, 0.85)
 DRIVE_PER_VPP = 1.94e-3
 RN_LEVEL_S = 8e-6
 RN_FAST_S = 3e-6
+
+# Steps of the core current and of the drive at each operating point, for XI's DC level
+DYN_STEP = 0.05
+DYN_START_S = 7e-6
+DYN_RECORD_S = 5e-6
 RN_WINDOW_CYCLES = 24
 
 # Detector run: static levels, then a small step up and back down at the middle level
@@ -33,6 +38,7 @@ DET_LEVELS = (0.4, 0.55, 0.7, 0.85, 1.0)
 DET_LEVEL_S = 2.5e-6
 DET_STEP = 0.05
 DET_STEP_S = 4e-6
+DET_DC_STEP_V = 0.01
 DET_WINDOW_CYCLES = 12
 
 # Settling tests on the last two windows of each level
@@ -313,7 +319,7 @@ def forced_runs(workdir, header, netlist, template):
             deck = workdir / f"{name}.sp"
             write_deck(deck, template, header, netlist,
                        {"ibias": current, "idrive": drive, "fdrive": FREQUENCY, "tfast": RN_FAST_S,
-                        "tstop": end})
+                        "tstep": 2 * end, "istep": 0.0, "idstep": 0.0, "tstop": end})
             wave = workdir / "amp_loop_rn.txt"
             wave.unlink(missing_ok=True)
             run_ngspice(deck, workdir)
@@ -323,6 +329,39 @@ def forced_runs(workdir, header, netlist, template):
             levels.append(settled_rn(time, xi, xo, iout, end, drive, label))
         points.append(tuple(levels))
     return points
+
+
+def xi_level_response(workdir, header, netlist, template, current, amplitude, kind, label):
+    """Step response of XI's DC level in the forced circuit at (current, amplitude).
+
+    kind "current" steps the core current by DYN_STEP, kind "drive" the drive amplitude. Returns the
+    size of the step actually taken (A or Vpp) and the response H(f) of XI's DC level per unit step.
+    """
+    period = 1.0 / FREQUENCY
+    start = round(DYN_START_S / period) * period
+    end = start + round(DYN_RECORD_S / period) * period
+    drive = DRIVE_PER_VPP * amplitude
+    parameters = {"ibias": current, "idrive": drive, "fdrive": FREQUENCY, "tfast": RN_FAST_S,
+                  "tstep": start, "istep": 0.0, "idstep": 0.0, "tstop": end}
+    if kind == "current":
+        parameters["istep"] = -DYN_STEP * current
+    else:
+        parameters["idstep"] = DYN_STEP * drive
+    deck = workdir / f"amp_loop_{label}.sp"
+    write_deck(deck, template, header, netlist, parameters)
+    wave = workdir / "amp_loop_rn.txt"
+    wave.unlink(missing_ok=True)
+    run_ngspice(deck, workdir)
+    time, xi, xo, iout = read_columns(wave, ["time", "v(xi)", "v(xo)", "i(vsense)"])
+    wave.rename(workdir / f"amp_loop_{label}.txt")
+
+    before = rn_point(time, xi, xo, iout, start, drive)
+    after = rn_point(time, xi, xo, iout, end, drive * (1 + (DYN_STEP if kind == "drive" else 0.0)))
+    size = after[2] - before[2] if kind == "current" else after[1] - before[1]
+    if abs(size) < 0.2 * DYN_STEP * abs(current if kind == "current" else amplitude):
+        raise LoopError(f"{label}: the {kind} step took only {size:.3g}")
+    centre, mean = cycle_mean(time, xi, start - 0.5e-6, end - period)
+    return size, step_response(centre, mean, start, size)[1]
 
 
 def detector_table():
@@ -340,7 +379,8 @@ def detector_table():
         ends.append(t)
     middle = DET_LEVELS[len(DET_LEVELS) // 2]
     steps = []
-    for amplitude in (middle, middle * (1 + DET_STEP), middle):
+    # the last segment steps XI's DC level instead
+    for amplitude in (middle, middle * (1 + DET_STEP), middle, middle):
         steps.append(t)
         corners.append((t, amplitude))
         t += step_cycles * period
@@ -358,7 +398,9 @@ def detector_run(workdir, header, netlist, template, xi_level):
             t += 1e-12
         pairs.append(f"{t!r}, {amplitude!r}")
         previous = (t, amplitude)
-    source = f"bxi xi 0 v = {xi_level!r} + 0.5 * pwl(time, {', '.join(pairs)}) * sin({2 * math.pi * FREQUENCY!r}*time)"
+    level = f"pwl(time, 0, 0, {steps[3]!r}, 0, {steps[3] + 1e-12!r}, {DET_DC_STEP_V!r}, {stop!r}, {DET_DC_STEP_V!r})"
+    source = (f"bxi xi 0 v = {xi_level!r} + {level} + 0.5 * pwl(time, {', '.join(pairs)})"
+              f" * sin({2 * math.pi * FREQUENCY!r}*time)")
     deck = workdir / "amp_loop_det.sp"
     write_deck(deck, template, header, netlist, {"tstop": stop}, extra=[source])
     wave = workdir / "amp_loop_det.txt"
@@ -391,8 +433,9 @@ def detector_run(workdir, header, netlist, template, xi_level):
         if abs(final - late) > 0.1 * abs(size) * abs(outputs[-1] - outputs[0]) / (swings[-1] - swings[0]):
             raise LoopError("the detector's step response has not settled by the end of its window")
         responses.append(step_response(centre, mean, start, size))
-    vset_end = float(np.mean(sample(time, vset, window_grid(stop, DET_WINDOW_CYCLES))))
-    return swings, outputs, responses, vset_end
+    centre, mean = cycle_mean(time, vdet, steps[3] - 0.5e-6, stop - period)
+    level_response = step_response(centre, mean, steps[3], DET_DC_STEP_V)[1]
+    return swings, outputs, responses, level_response
 
 
 def regulator_run(workdir, header, netlist, template):
@@ -452,9 +495,19 @@ def main(argv=None):
         netlist = Path(netlist).resolve()
 
         shift, iout, reg_points = regulator_run(workdir, header, netlist, args.reg_deck)
-        swings, outputs, responses, vset = detector_run(workdir, header, netlist, args.det_deck, args.xi_level)
+        swings, outputs, responses, level_response = detector_run(workdir, header, netlist, args.det_deck,
+                                                                  args.xi_level)
         rn = NegativeResistance(forced_runs(workdir, header, netlist, args.rn_deck))
-        figures = compose(rn, swings, outputs, responses, reg_points)
+
+        def xi_level_paths(esr, current, amplitude):
+            paths = []
+            for kind in ("current", "drive"):
+                size, response = xi_level_response(workdir, header, netlist, args.rn_deck, current, amplitude,
+                                                   kind, f"{kind}_esr{esr:g}")
+                paths.append(response)
+            return paths
+
+        figures = compose(rn, swings, outputs, responses, reg_points, level_response, xi_level_paths)
     except (LoopError, OSError) as error:
         print(f"amp_loop: {error}", file=sys.stderr)
         return 1
@@ -464,8 +517,13 @@ def main(argv=None):
     return 0
 
 
-def compose(rn, swings, outputs, responses, reg_points):
-    """Figures of both crystals at both ESRs; the margins are the worst of every case."""
+def compose(rn, swings, outputs, responses, reg_points, level_response=None, xi_level_paths=None):
+    """Figures of both crystals at both ESRs; the margins are the worst of every case.
+
+    level_response(f) is VDET per volt of XI's DC level. xi_level_paths(esr, I0, A0) gives the responses
+    of XI's DC level per ampere of core current and per Vpp of swing at that operating point. Without
+    them the loop is the envelope path alone.
+    """
     reg_currents = np.array([point[0] for point in reg_points])
     reg_vdet = np.array([point[1] for point in reg_points])
     if np.any(np.diff(reg_vdet) <= 0):
@@ -475,6 +533,7 @@ def compose(rn, swings, outputs, responses, reg_points):
         return float(np.exp(np.interp(vdet, reg_vdet, np.log(reg_currents), left=np.nan, right=np.nan)))
 
     frequency = np.logspace(1, 7, 1201)
+    s = 2j * math.pi * frequency
     figures = []
     margins = {name: [] for name in CRYSTALS}
     for esr in ESRS:
@@ -489,6 +548,12 @@ def compose(rn, swings, outputs, responses, reg_points):
         responses_at = [np.interp(frequency, point[2], point[3].real)
                         + 1j * np.interp(frequency, point[2], point[3].imag) for point in reg_points]
         regulator = interpolate_log(reg_currents, responses_at, current)
+        if xi_level_paths is None:
+            per_current = per_swing = np.zeros(frequency.size)
+            level = np.zeros(frequency.size)
+        else:
+            per_current, per_swing = (np.asarray(path(frequency)) for path in xi_level_paths(esr, current, amplitude))
+            level = np.asarray(level_response(frequency))
         tag = f"esr{esr:g}"
         figures += [(f"a0_{tag}_vpp", amplitude), (f"i0_{tag}_ua", current * 1e6),
                     (f"plant_{tag}_vpp_per_ma", plant_gain * 1e-3)]
@@ -496,7 +561,9 @@ def compose(rn, swings, outputs, responses, reg_points):
             detector = response(frequency)
             for crystal, inductance in CRYSTALS.items():
                 pole = amplitude * abs(dr_da) / (2 * inductance)
-                gain = loop_gain(frequency, regulator, detector, plant_gain, pole)
+                envelope = plant_gain * pole / (s + pole)
+                # VDET sees the swing through the detector and XI's DC level through the coupling
+                gain = -regulator * (detector * envelope + level * (per_current + per_swing * envelope))
                 margin, crossover = phase_margin(frequency, gain, f"{crystal} crystal, ESR {esr:g} Ohm, step {direction}")
                 margins[crystal].append(margin)
                 figures.append((f"fc_{crystal}_{tag}_{direction}_khz", crossover * 1e-3))

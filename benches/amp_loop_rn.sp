@@ -15,7 +15,8 @@ xbias VDD 0 IREF bypass nb vbd bias_ref
 * regulated state: filters in, bypass open
 vbyp bypass 0 0
 
-iin iin 0 dc {ibias/5}
+* step of the core current by istep at tstep, for the dynamic runs
+iin iin 0 pwl(0 {ibias/5} {tstep} {ibias/5} {tstep + 1e-8} {(ibias + istep)/5})
 xmir VDD 0 iin xom nb fvf_mirror
 vsense xom XO 0
 
@@ -41,6 +42,8 @@ vfast fast 0 pwl(0 1 {tfast} 1 {tfast + 5e-8} 0)
 
 * Drive in place of the motional arm
 idrive XO XI dc 0 sin(0 {idrive} {fdrive})
+* step of the drive by idstep at tstep, a whole number of periods, in phase
+idstep XO XI dc 0 sin(0 {idstep} {fdrive} {tstep})
 
 .control
 set num_threads=1

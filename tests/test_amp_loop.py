@@ -181,3 +181,17 @@ def test_without_environment_fails(tmp_path):
     done = subprocess.run([sys.executable, str(SCRIPT)], capture_output=True, text=True, env=environment,
                           cwd=tmp_path, timeout=60)
     assert done.returncode != 0 and not done.stdout and "SIGNOFF_DIR" in done.stderr
+
+
+def test_xi_level_path_adds_to_the_detector():
+    # A static path of XI's DC level, -0.3 V per Vpp seen at VDET with gain 1, is the same loop as a
+    # detector of -0.72 V/Vpp.
+    case = Synthetic()
+    flat = lambda value: (lambda frequency: np.full(np.atleast_1d(frequency).size, value, dtype=complex))
+    detector = [(-0.42, flat(-0.42))] * 2
+    with_path = dict(amp_loop.compose(case.grid(), case.levels, case.outputs(), detector, case.regulator(),
+                                      flat(1.0), lambda esr, current, amplitude: (flat(0.0), flat(-0.3))))
+    stronger = [(-0.72, flat(-0.72))] * 2
+    plain = dict(amp_loop.compose(case.grid(), case.levels, case.outputs(), stronger, case.regulator()))
+    assert with_path["pm_scaled_deg"] == pytest.approx(plain["pm_scaled_deg"], abs=0.05)
+    assert with_path["fc_scaled_esr80_up_khz"] == pytest.approx(plain["fc_scaled_esr80_up_khz"], rel=1e-3)
