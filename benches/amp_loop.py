@@ -286,7 +286,7 @@ def write_deck(path, template, header, netlist, parameters, extra=()):
     lines = Path(template).read_text().splitlines()
     out = [lines[0], f".include {header}", f".include {netlist}"]
     if parameters:
-        out.append(".param " + " ".join(f"{name}={value!r}" for name, value in parameters.items()))
+        out.append(".param " + " ".join(f"{name}={float(value)!r}" for name, value in parameters.items()))
     out += list(extra)
 
     # a control section sees no parameters, so its {name} fields are filled in here
@@ -299,7 +299,7 @@ def write_deck(path, template, header, netlist, parameters, extra=()):
             control = False
         elif control:
             for name, value in parameters.items():
-                line = line.replace("{" + name + "}", repr(value))
+                line = line.replace("{" + name + "}", repr(float(value)))
             if re.search(r"\{\w+\}", line):
                 raise LoopError(f"{Path(template).name}: no value for the field in {line.strip()!r}")
         out.append(line)
