@@ -16,11 +16,17 @@ R_n = Rm at the operating point (I0, A0), a small change of I moves A through on
 |---|---|
 | envelope pole | p_env = A0 \|dR_n/dA\| / (2 Lm) |
 | plant gain, A per I | K = (dR_n/dI) / \|dR_n/dA\| |
-| loop gain | L(s) = -g_reg(s) H_det(s) K p_env / (s + p_env) |
+| envelope path | P(s) = K p_env / (s + p_env), A per I |
+| loop gain | L(s) = -g_reg(s) [H_det(s) P(s) + H_dc(s) (G_I(s) + G_A(s) P(s))] |
 
 g_reg is the small-signal transconductance from VDET to the core current and H_det the detector's response
 from XI amplitude to VDET, which is negative. The crystals differ only in Lm (113.6 uH scaled, 10.998 mH
 real), so one set of block runs gives both margins.
+
+The second term is XI's DC level. The detector is AC-coupled with a 400 Hz corner, so VDET follows XI's DC
+level (H_dc, about 0.95) as well as its swing. That level moves with the core current (G_I) and with the
+swing (G_A), because the core runs class C and its gate settles through the 200 kOhm bias resistor. The
+envelope model alone misses this path, and the set-point step below shows that it matters.
 
 The three runs are:
 
@@ -38,10 +44,15 @@ The three runs are:
    driven by a 24 MHz carrier whose amplitude steps through 0.4 to 1.0 Vpp. The static levels give VDET(A).
    A 5% step up and back down at 0.7 Vpp gives H_det(f) from the one-cycle mean of VDET, as
    H(s) = s times the integral of the step response plus its final value, and each direction is composed
-   separately.
+   separately. A 10 mV step of XI's DC level gives H_dc(f) the same way.
 3. **Regulator and mirror** (`amp_loop_reg.sp`). Bias, detector (for VSET), regulator and mirror with the
    loop opened by a noiseless DC source at VDET, which also carries the AC input. A DC sweep gives the
    core current against VDET, and `.ac` at eight currents from 30 to 450 uA gives g_reg(f).
+
+4. **XI's DC level** (`amp_loop_rn.sp` again). At each ESR's operating point, one run steps the core current
+   by -5% and another steps the drive by +5%, 7 us after the start. The one-cycle mean of XI over the
+   following 5 us gives G_I(f) and G_A(f). The level is still creeping at the end of that record, so below
+   about 30 kHz these responses are somewhat low.
 
 The operating point at each ESR solves R_n(I(VDET(A)), A) = Rm on those tables, with R_n linear in A
 between the two levels and quadratic in ln(I) through the three nearest currents. The bench prints A0 and
@@ -51,9 +62,28 @@ bench should settle at, and the crossover frequency of each case.
 ## Cross-check with a set-point step
 
 `benches/amp_loop_step.sp` is the osc bench's circuit with a source between the detector's VDET and the
-regulator's input that steps by -20 mV once the oscillator has settled, which lowers the set point. It runs
-outside the sign-off (45 us of the scaled crystal at ESR 80, about 6 minutes). The XI envelope's overshoot
-and 10 to 90% rise time are compared with the step response of the composed closed loop, A/v = K p_env
-g_reg / ((s + p_env)(1 + L)).
+regulator's input that steps by -20 mV at 45 us, once the oscillator and the detector's bypass have settled,
+which lowers the set point. It runs outside the sign-off (60 us of the scaled crystal at ESR 80 Ohm, about
+7 minutes), from the osc bench's header at the corner. The XI envelope's overshoot is compared with the
+margin of the composed loop.
 
-RESULTS_PLACEHOLDER
+The run at tt (schematic) settled at 0.600 Vpp before the step, against 0.611 Vpp from the static loop of
+the bench. A -20 mV step took the swing to 0.5725 Vpp, and the envelope overshot by 54% (0.558 Vpp at 0.9 us)
+and rang at about 750 kHz for three periods before it settled, 3.5 us after the step. XI's DC level rang
+with it by 25 mV, as large as the swing's own share of VDET.
+
+| Model at tt, ESR 80 Ohm | Scaled-crystal margin | Crossover | Overshoot of a set-point step |
+|---|---|---|---|
+| envelope path alone | 94 deg | 246 kHz | none |
+| with XI's DC level | 29 deg | 163 kHz | 43% for a second-order loop |
+| transient, `amp_loop_step.sp` | about 22 deg (second-order equivalent) | | 54% |
+
+So the bench composes both paths. With them, the real crystal's margin at tt and ESR 80 Ohm is -32 deg. Between
+about 0.4 and 30 kHz the path from the core current through XI's DC level back to VDET has a loop gain of
+about 1.2 of its own, with the sign of positive feedback: a lower current needs a lower gate level in class C,
+which lowers VDET and the current further. The scaled crystal's envelope path is four times stronger there,
+but the real crystal's envelope pole sits 100 times lower, so the real loop crosses over inside that band.
+The first cut's detector had its coupling corner near 130 kHz, which blocked this path. The mirror noise row
+rules out a corner that high, so the detector must reject XI's DC level another way, for example by
+detecting the swing peak to peak.
+
