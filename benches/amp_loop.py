@@ -26,14 +26,14 @@ RN_AMPLITUDES = (0.5, 0.85)
 DRIVE_PER_VPP = 1.94e-3
 RN_LEVEL_S = 8e-6
 RN_FAST_S = 3e-6
+RN_WINDOW_CYCLES = 24
 
 # Steps of the core current and of the drive at each operating point, for XI's DC level
 DYN_STEP = 0.05
 DYN_START_S = 7e-6
 DYN_RECORD_S = 5e-6
-RN_WINDOW_CYCLES = 24
 
-# Detector run: static levels, then a small step up and back down at the middle level
+# Detector run: static levels, a small step up and back down at the middle level, then a step of XI's DC level
 DET_LEVELS = (0.4, 0.55, 0.7, 0.85, 1.0)
 DET_LEVEL_S = 2.5e-6
 DET_STEP = 0.05
@@ -406,7 +406,7 @@ def detector_run(workdir, header, netlist, template, xi_level):
     wave = workdir / "amp_loop_det.txt"
     wave.unlink(missing_ok=True)
     run_ngspice(deck, workdir)
-    time, xi, vdet, vset = read_columns(wave, ["time", "v(xi)", "v(vdet)", "v(vset)"])
+    time, xi, vdet, _ = read_columns(wave, ["time", "v(xi)", "v(vdet)", "v(vset)"])
 
     period = 1.0 / FREQUENCY
     levels = []
@@ -494,7 +494,7 @@ def main(argv=None):
         header = Path(header).resolve()
         netlist = Path(netlist).resolve()
 
-        shift, iout, reg_points = regulator_run(workdir, header, netlist, args.reg_deck)
+        reg_points = regulator_run(workdir, header, netlist, args.reg_deck)[2]
         swings, outputs, responses, level_response = detector_run(workdir, header, netlist, args.det_deck,
                                                                   args.xi_level)
         rn = NegativeResistance(forced_runs(workdir, header, netlist, args.rn_deck))
