@@ -59,6 +59,23 @@ between the two levels and quadratic in ln(I) through the three nearest currents
 I0 for each ESR (`a0_esr80_vpp`, `i0_esr80_ua`), which are the amplitude and core current that the osc
 bench should settle at, and the crossover frequency of each case.
 
+## Results
+
+Schematic runs of the bench with the detector of this revision, each 3 to 4 CPU-minutes. The margins are the
+worse of the detector's two step directions, and the crossover is the scaled crystal's at ESR 80 Ohm.
+
+| Corner | A0, ESR 20 / 80 (Vpp) | I0, ESR 20 / 80 (uA) | Scaled margin, ESR 20 / 80 (deg) | Real margin, ESR 20 / 80 (deg) | Crossover (kHz) |
+|---|---|---|---|---|---|
+| tt | 0.737 / 0.611 | 81 / 201 | 96.6 / 28.9 | 111.2 / -31.7 | 163 |
+| ss_cold | 0.713 / 0.599 | 88 / 234 | 7.5 / 0.1 | -7.6 / -3.4 | 488 |
+| ss_hot | 0.803 / 0.651 | 122 / 286 | 90.4 / 66.9 | 97.5 / 83.2 | 97 |
+| ff_cold | 0.679 / 0.566 | 60 / 153 | 115.8 / 2.4 | 143.1 / -31.9 | 296 |
+| ff_hot | 0.810 / 0.657 | 82 / 191 | 96.3 / 88.1 | 115.7 / 128.3 | 129 |
+
+Both rows are missed at tt, ss_cold and ff_cold. The static operating points agree with the osc bench where its
+window ends settled: at tt the osc bench gives 0.744 Vpp at ESR 20 and 0.617 Vpp at ESR 80, and at ff_cold
+0.684 and 0.576 Vpp.
+
 ## Cross-check with a set-point step
 
 `benches/amp_loop_step.sp` is the osc bench's circuit with a source between the detector's VDET and the
