@@ -73,8 +73,9 @@ worse of the detector's two step directions, and the crossover is the scaled cry
 | ff_hot | 0.810 / 0.657 | 82 / 191 | 96.3 / 88.1 | 115.7 / 128.3 | 129 |
 
 Both rows are missed at tt, ss_cold and ff_cold. The static operating points agree with the osc bench where its
-window ends settled: at tt the osc bench gives 0.744 Vpp at ESR 20 and 0.617 Vpp at ESR 80, and at ff_cold
-0.684 and 0.576 Vpp.
+window ends settled. The osc bench gives 0.744 and 0.617 Vpp at tt (ESR 20 and 80 Ohm), 0.684 and 0.576 Vpp
+at ff_cold, and 0.790 and 0.639 Vpp at ff_hot. At ss_cold it gives 0.900 and 0.774 Vpp, because NB is still
+settling there at 25 us and VSET was taken 68 mV below its settled level (1.192 V against 1.260 V).
 
 ## Cross-check with a set-point step
 
