@@ -406,7 +406,9 @@ def detector_run(workdir, header, netlist, template, xi_level):
     wave = workdir / "amp_loop_det.txt"
     wave.unlink(missing_ok=True)
     run_ngspice(deck, workdir)
-    time, xi, vdet, _ = read_columns(wave, ["time", "v(xi)", "v(vdet)", "v(vset)"])
+    time, xi, vdet, vset = read_columns(wave, ["time", "v(xi)", "v(vdet)", "v(vset)"])
+    # The pair sees VDET - VSET. VSET's DC level is the replica's, but above its filter corner it may follow dg.
+    difference = vdet - vset + vset[0]
 
     period = 1.0 / FREQUENCY
     levels = []
@@ -426,14 +428,14 @@ def detector_run(workdir, header, netlist, template, xi_level):
     middle = DET_LEVELS[len(DET_LEVELS) // 2]
     responses = []
     for start, size in ((steps[1], middle * DET_STEP), (steps[2], -middle * DET_STEP)):
-        centre, mean = cycle_mean(time, vdet, start - 0.5e-6, start + DET_STEP_S - period)
-        final = float(np.mean(sample(time, vdet, window_grid(start + DET_STEP_S, DET_WINDOW_CYCLES))))
-        late = float(np.mean(sample(time, vdet, window_grid(start + DET_STEP_S - DET_WINDOW_CYCLES * period,
+        centre, mean = cycle_mean(time, difference, start - 0.5e-6, start + DET_STEP_S - period)
+        final = float(np.mean(sample(time, difference, window_grid(start + DET_STEP_S, DET_WINDOW_CYCLES))))
+        late = float(np.mean(sample(time, difference, window_grid(start + DET_STEP_S - DET_WINDOW_CYCLES * period,
                                                              DET_WINDOW_CYCLES))))
         if abs(final - late) > 0.1 * abs(size) * abs(outputs[-1] - outputs[0]) / (swings[-1] - swings[0]):
             raise LoopError("the detector's step response has not settled by the end of its window")
         responses.append(step_response(centre, mean, start, size))
-    centre, mean = cycle_mean(time, vdet, steps[3] - 0.5e-6, stop - period)
+    centre, mean = cycle_mean(time, difference, steps[3] - 0.5e-6, stop - period)
     level_response = step_response(centre, mean, steps[3], DET_DC_STEP_V)[1]
     return swings, outputs, responses, level_response
 

@@ -1,4 +1,4 @@
-* AC-coupled PMOS peak detector of the XI swing, with its set-point replica
+* AC-coupled detector of the XI swing between its two peaks, with its set-point replica
 
 .subckt amp_detector VDD VSS XI VBD NB REG BYPASS VDET VSET
 
@@ -147,7 +147,8 @@ xnrp vsr NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=
 * VSET low-pass, 20 MOhm and 30 pF, corner near 270 Hz
 * The regulator passes VSET to the core at about 6 mS, so VSET must stay
 * near 1.5 nV/rtHz at 100 kHz. Above the corner the resistor's noise on VSET
-* falls as 1/(C sqrt(R)).
+* falls as 1/(C sqrt(R)). The 30 pF goes to pk, not to VSS, so that above
+* the corner VSET follows the positive peak of dg.
 xrs1 vsr ns1 VSS sky130_fd_pr__res_high_po w=0.35 l=540
 xrs2 ns1 ns2 VSS sky130_fd_pr__res_high_po w=0.35 l=540
 xrs3 ns2 ns3 VSS sky130_fd_pr__res_high_po w=0.35 l=540
@@ -188,17 +189,45 @@ xrs37 ns36 ns37 VSS sky130_fd_pr__res_high_po w=0.35 l=540
 xrs38 ns37 ns38 VSS sky130_fd_pr__res_high_po w=0.35 l=540
 xrs39 ns38 ns39 VSS sky130_fd_pr__res_high_po w=0.35 l=540
 xrs40 ns39 VSET VSS sky130_fd_pr__res_high_po w=0.35 l=540
-xcs1 VSS VSET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcs2 VSS VSET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcs3 VSS VSET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcs4 VSS VSET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcs5 VSS VSET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcs6 VSS VSET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcs7 VSS VSET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcs8 VSS VSET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcs9 VSS VSET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* start-up bypass, a transmission gate closed while REG is low
-xsw VSET REG vsr VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xswn VSET BYPASS vsr VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Positive peak of dg, AC-coupled into VSET
+* VDET follows the negative peak of dg, so it also follows XI's DC level,
+* which moves with the core current in class C. That path alone had a loop
+* gain near 1.2 with the sign of positive feedback between 0.4 and 30 kHz,
+* and left the real crystal's loop with no margin. VSET now moves with dg's
+* positive peak above 270 Hz, so XI's DC level and the gate-bias noise
+* cancel in the pair and the swing counts twice. VSET's DC level still comes
+* from the replica.
+xnsf VDD dg pk pk sky130_fd_pr__nfet_01v8_lvt w=640 l=0.5 nf=64 ad=92.8 as=95.7 pd=658.6 ps=679.1
+* 80 uA sink, large for flicker noise
+xnsk pk NB VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=8 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+* hold, about 100 pF
+xpkc1 VSS pk VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpkc2 VSS pk VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpkc3 VSS pk VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpkc4 VSS pk VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpkc5 VSS pk VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpkc6 VSS pk VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpkc7 VSS pk VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpkc8 VSS pk VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpkc9 VSS pk VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpkc10 VSS pk VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpkc11 VSS pk VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpkc12 VSS pk VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpkc13 VSS pk VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpkc14 VSS pk VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpkc15 VSS pk VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpkc16 VSS pk VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xpkc17 VSS pk VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
+xck1 VSET pk sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xck2 VSET pk sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xck3 VSET pk sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xck4 VSET pk sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xck5 VSET pk sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xck6 VSET pk sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* start-up bypass, a transmission gate released with dg's, about 25 us after
+* REG rises. Released with REG, VSET kept the rise of pk that follows while
+* the swing and XI's DC level settle, and the loop regulated at 0.44 Vpp.
+xsw VSET hold vsr VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xswn VSET track vsr VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends amp_detector
