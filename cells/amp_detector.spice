@@ -70,9 +70,16 @@ xnbp pbc NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8
 xnbc pbl NB pbc VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrpc pb pbl VSS sky130_fd_pr__res_high_po w=0.35 l=70
 xpbp pb pb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* pb low-pass for the loads, 10 MOhm and about 20 pF to VDD
+* about 20 pF on the cascode line, whose noise reaches VDET at ff_hot
+xcpl1 VDD pbl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcpl2 VDD pbl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcpl3 VDD pbl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcpl4 VDD pbl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcpl5 VDD pbl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcpl6 VDD pbl VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* pb low-pass for the loads, 10 MOhm and about 40 pF to VDD
 * The loads copy pb up to 16 times over, and the NB sink's flicker noise on pb
-* put 23 nV/rtHz on VDET. Above the 800 Hz corner the filter's own noise on
+* put 23 nV/rtHz on VDET. Above the 400 Hz corner the filter's own noise on
 * pbf falls as 1/(C sqrt(R)); 2.2 MOhm and 9 pF still gave 8 nV on VDET.
 xrpf1 pb pf1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 xrpf2 pf1 pf2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
@@ -90,6 +97,12 @@ xcpf3 VDD pbf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.
 xcpf4 VDD pbf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcpf5 VDD pbf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcpf6 VDD pbf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcpf7 VDD pbf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcpf8 VDD pbf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcpf9 VDD pbf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcpf10 VDD pbf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcpf11 VDD pbf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xcpf12 VDD pbf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * power-up bypass of the pb filter
 xbpp pbf REG pb VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbpn pbf BYPASS pb VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -144,11 +157,12 @@ xpc2 sr pbl sq2 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=12 ad=13.92 as=16.24
 xrp sr vsr VSS sky130_fd_pr__res_high_po w=1 l=15
 xnrp vsr NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
-* VSET low-pass, 20 MOhm and 30 pF, corner near 270 Hz
+* VSET low-pass, 20 MOhm and 60 pF, corner near 130 Hz
 * The regulator passes VSET to the core at about 6 mS, so VSET must stay
 * near 1.5 nV/rtHz at 100 kHz. Above the corner the resistor's noise on VSET
-* falls as 1/(C sqrt(R)). The 30 pF goes to pk, not to VSS, so that above
-* the corner VSET follows the positive peak of dg.
+* falls as 1/(C sqrt(R)); 30 pF left 9 pA/rtHz at the core at ff_hot. The
+* capacitor goes to pk, not to VSS, so that above the corner VSET follows
+* the positive peak of dg.
 xrs1 vsr ns1 VSS sky130_fd_pr__res_high_po w=0.35 l=540
 xrs2 ns1 ns2 VSS sky130_fd_pr__res_high_po w=0.35 l=540
 xrs3 ns2 ns3 VSS sky130_fd_pr__res_high_po w=0.35 l=540
@@ -194,12 +208,12 @@ xrs40 ns39 VSET VSS sky130_fd_pr__res_high_po w=0.35 l=540
 * which moves with the core current in class C. That path alone had a loop
 * gain near 1.2 with the sign of positive feedback between 0.4 and 30 kHz,
 * and left the real crystal's loop with no margin. VSET now moves with dg's
-* positive peak above 270 Hz, so XI's DC level and the gate-bias noise
+* positive peak above 130 Hz, so XI's DC level and the gate-bias noise
 * cancel in the pair and the swing counts twice. VSET's DC level still comes
 * from the replica.
-xnsf VDD dg pk pk sky130_fd_pr__nfet_01v8_lvt w=640 l=0.5 nf=64 ad=92.8 as=95.7 pd=658.6 ps=679.1
-* 80 uA sink, large for flicker noise
-xnsk pk NB VSS VSS sky130_fd_pr__nfet_01v8 w=64 l=8 nf=8 ad=9.28 as=11.6 pd=66.32 ps=82.9
+xnsf VDD dg pk pk sky130_fd_pr__nfet_01v8_lvt w=960 l=0.5 nf=96 ad=139.2 as=142.1 pd=987.8 ps=1008.4
+* 120 uA sink, large for flicker noise
+xnsk pk NB VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=8 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1
 * hold, about 100 pF
 xpkc1 VSS pk VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xpkc2 VSS pk VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
@@ -224,6 +238,12 @@ xck3 VSET pk sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xck4 VSET pk sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xck5 VSET pk sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xck6 VSET pk sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xck7 VSET pk sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xck8 VSET pk sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xck9 VSET pk sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xck10 VSET pk sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xck11 VSET pk sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xck12 VSET pk sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 * start-up bypass, a transmission gate released with dg's, about 25 us after
 * REG rises. Released with REG, VSET kept the rise of pk that follows while
 * the swing and XI's DC level settle, and the loop regulated at 0.44 Vpp.

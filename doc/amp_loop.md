@@ -20,11 +20,14 @@ R_n = Rm at the operating point (I0, A0), a small change of I moves A through on
 | loop gain | L(s) = -g_reg(s) [H_det(s) P(s) + H_dc(s) (G_I(s) + G_A(s) P(s))] |
 
 g_reg is the small-signal transconductance from VDET to the core current and H_det the detector's response
-from XI amplitude to VDET, which is negative. The crystals differ only in Lm (113.6 uH scaled, 10.998 mH
+from XI amplitude to VDET - VSET, which is what the pair sees, and is negative. The detector couples dg's
+positive peak into VSET above 270 Hz, so VSET takes part in H_det and H_dc, while VSET's DC level is the
+replica's. The crystals differ only in Lm (113.6 uH scaled, 10.998 mH
 real), so one set of block runs gives both margins.
 
 The second term is XI's DC level. The detector is AC-coupled with a 400 Hz corner, so VDET follows XI's DC
-level (H_dc, about 0.95) as well as its swing. That level moves with the core current (G_I) and with the
+level as well as its swing, and so does VSET through the positive peak. H_dc is what is left of it in
+VDET - VSET. That level moves with the core current (G_I) and with the
 swing (G_A), because the core runs class C and its gate settles through the 200 kOhm bias resistor. The
 envelope model alone misses this path, and the set-point step below shows that it matters.
 
@@ -44,7 +47,8 @@ The three runs are:
    driven by a 24 MHz carrier whose amplitude steps through 0.4 to 1.0 Vpp. The static levels give VDET(A).
    A 5% step up and back down at 0.7 Vpp gives H_det(f) from the one-cycle mean of VDET, as
    H(s) = s times the integral of the step response plus its final value, and each direction is composed
-   separately. A 10 mV step of XI's DC level gives H_dc(f) the same way.
+   separately. A 10 mV step of XI's DC level gives H_dc(f) the same way. Static levels use VDET alone,
+   because VSET's DC level does not follow the swing.
 3. **Regulator and mirror** (`amp_loop_reg.sp`). Bias, detector (for VSET), regulator and mirror with the
    loop opened by a noiseless DC source at VDET, which also carries the AC input. A DC sweep gives the
    core current against VDET, and `.ac` at eight currents from 30 to 450 uA gives g_reg(f).
