@@ -65,21 +65,24 @@ bench should settle at, and the crossover frequency of each case.
 
 ## Results
 
-Schematic runs of the bench with the detector of this revision, each 3 to 4 CPU-minutes. The margins are the
-worse of the detector's two step directions, and the crossover is the scaled crystal's at ESR 80 Ohm.
+Schematic runs of the bench, each 3 to 4 CPU-minutes. The margins are the worse of the detector's two step
+directions, and the crossover is the scaled crystal's at ESR 80 Ohm.
 
 | Corner | A0, ESR 20 / 80 (Vpp) | I0, ESR 20 / 80 (uA) | Scaled margin, ESR 20 / 80 (deg) | Real margin, ESR 20 / 80 (deg) | Crossover (kHz) |
 |---|---|---|---|---|---|
-| tt | 0.737 / 0.611 | 81 / 201 | 96.6 / 28.9 | 111.2 / -31.7 | 163 |
-| ss_cold | 0.713 / 0.599 | 88 / 234 | 7.5 / 0.1 | -7.6 / -3.4 | 488 |
-| ss_hot | 0.803 / 0.651 | 122 / 286 | 90.4 / 66.9 | 97.5 / 83.2 | 97 |
-| ff_cold | 0.679 / 0.566 | 60 / 153 | 115.8 / 2.4 | 143.1 / -31.9 | 296 |
-| ff_hot | 0.810 / 0.657 | 82 / 191 | 96.3 / 88.1 | 115.7 / 128.3 | 129 |
+| tt | 0.789 / 0.655 | 89 / 218 | 90.7 / 90.5 | 120.2 / 92.3 | 394 |
+| ss_cold | 0.744 / 0.624 | 92 / 246 | 91.7 / 85.3 | 80.0 / 80.6 | 388 |
+| ss_hot | 0.848 / 0.687 | 138 / 314 | 97.9 / 101.0 | 123.4 / 107.2 | 259 |
+| ff_cold | 0.717 / 0.599 | 64 / 160 | 89.2 / 84.5 | 115.1 / 64.4 | 501 |
+| ff_hot | 0.869 / 0.709 | 93 / 210 | 94.5 / 90.9 | 119.5 / 106.7 | 336 |
 
-Both rows are missed at tt, ss_cold and ff_cold. The static operating points agree with the osc bench where its
-window ends settled. The osc bench gives 0.744 and 0.617 Vpp at tt (ESR 20 and 80 Ohm), 0.684 and 0.576 Vpp
-at ff_cold, and 0.790 and 0.639 Vpp at ff_hot. At ss_cold it gives 0.900 and 0.774 Vpp, because NB is still
-settling there at 25 us and VSET was taken 68 mV below its settled level (1.192 V against 1.260 V).
+The ss_cold and ff_cold rows were run just before the last noise changes of the detector (larger VSET and
+load-bias filter capacitors, 120 uA instead of 80 uA in the positive-peak follower). The previous revision,
+without the positive peak in VSET, gave 28.9 and -31.7 deg at tt, 0.1 and -7.6 deg at ss_cold and 2.4 and
+-31.9 deg at ff_cold (scaled and real, ESR 80 Ohm).
+
+The static amplitudes span 0.599 to 0.869 Vpp, so the set point sits about 0.035 Vpp high for the 0.5 to
+0.9 Vpp window, and ff_hot at ESR 20 Ohm has the least room.
 
 ## Cross-check with a set-point step
 
@@ -89,6 +92,7 @@ which lowers the set point. It runs outside the sign-off (60 us of the scaled cr
 7 minutes), from the osc bench's header at the corner. The XI envelope's overshoot is compared with the
 margin of the composed loop.
 
+The first run was made on the previous revision of the detector, whose VSET was the filtered replica alone.
 The run at tt (schematic) settled at 0.600 Vpp before the step, against 0.611 Vpp from the static loop of
 the bench. A -20 mV step took the swing to 0.5725 Vpp, and the envelope overshot by 54% (0.558 Vpp at 0.9 us)
 and rang at about 750 kHz for three periods before it settled, 3.5 us after the step. XI's DC level rang
@@ -106,6 +110,11 @@ about 1.2 of its own, with the sign of positive feedback: a lower current needs 
 which lowers VDET and the current further. The scaled crystal's envelope path is four times stronger there,
 but the real crystal's envelope pole sits 100 times lower, so the real loop crosses over inside that band.
 The first cut's detector had its coupling corner near 130 kHz, which blocked this path. The mirror noise row
-rules out a corner that high, so the detector must reject XI's DC level another way, for example by
-detecting the swing peak to peak.
+rules out a corner that high, so the detector now rejects XI's DC level another way. A second follower on dg,
+an NMOS one that holds the positive peak, is coupled into VSET through the 60 pF of VSET's filter. VSET's DC
+level is still the replica's, but above the filter's corner VSET moves with dg's positive peak, so XI's DC
+level and the gate-bias network's noise are common to both inputs of the pair, and the swing counts twice.
+
+The step run was not repeated on this revision. With both paths the bench gives 90 deg for the scaled crystal
+and 92 deg for the real one at tt.
 
