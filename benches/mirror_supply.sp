@@ -16,7 +16,7 @@ rref IREF 0 10Meg
 cref IREF 0 1p
 
 xbias VDD 0 IREF bypass nb vbd bias_ref
-xdet VDD 0 xi vbd nb reg vdet vset amp_detector
+xdet VDD 0 xi vbd nb reg bypass vdet vset amp_detector
 xreg VDD 0 vdet vset nb iin reg bypass amp_regulator
 xmir VDD 0 iin iout nb fvf_mirror
 

@@ -7,8 +7,27 @@
 * the tail to the VSET side, whose drain goes to VDD through the sense diode.
 * LVT at W/L=400 keeps the pair in weak inversion, where 50 mV steers the
 * tail 4:1 and the tails keep 0.35 V; 400 um2 each for flicker noise.
-xa IIN VDET sa VSS sky130_fd_pr__nfet_01v8_lvt w=400 l=1 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
-xb sense VSET sa VSS sky130_fd_pr__nfet_01v8_lvt w=400 l=1 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
+xa ca VDET sa VSS sky130_fd_pr__nfet_01v8_lvt w=400 l=1 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
+xb cb VSET sa VSS sky130_fd_pr__nfet_01v8_lvt w=400 l=1 nf=40 ad=58 as=60.9 pd=411.6 ps=432.2
+* Drain cascodes
+* The two sides run at different inversion levels, so a common change of
+* their VDS moved the split by 0.7% of the core current over the supply
+* range at ff_hot. Wide, so their VGS leaves the IIN side its headroom.
+xka IIN cg ca VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
+xkb sense cg cb VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
+
+* Cascode gate, the pair's source level plus a regular-VT diode
+* xcr copies the VSET side at its density (5 uA), so sr follows sa over the
+* corners; the diode's higher threshold leaves the pair about 0.2 V.
+xcr VDD VSET sr VSS sky130_fd_pr__nfet_01v8_lvt w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+* 10 uA, half through the diode
+xct sr NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcd cg cg sr VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 5 uA into the diode; its supply dependence moves cg by millivolts only
+xcn pcb NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcp pcb pcb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcq cg pcb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
 * 180 uA of tail in two halves, long for flicker noise
 xta sa NB VSS VSS sky130_fd_pr__nfet_01v8 w=144 l=16 nf=8 ad=20.88 as=26.1 pd=146.3 ps=182.9
 xtb sa NB VSS VSS sky130_fd_pr__nfet_01v8 w=144 l=16 nf=8 ad=20.88 as=26.1 pd=146.3 ps=182.9
