@@ -2,8 +2,10 @@ Aarxo load bank, effective load between XI and XO over 64 codes
 
 * The effective load moves with the core's current, and every corner
 * regulates somewhere between about 50 uA (ESR 20 Ohm) and 300 uA (ESR 80 Ohm).
-* The bench holds the core at 40, 150 and 360 uA in turn and reports the worst
-* of each figure. A copy of the core, fed those currents, gives the XO level
+* The bench holds the core at 40 and 360 uA in turn and reports the worst of
+* each figure. The loads and steps move monotonically with the current (a
+* run at 150 uA too fell between the two at tt), so the ends hold the worst.
+* A copy of the core, fed those currents, gives the XO level
 * that marks each one.
 
 vsup VDD 0 {vdd}
@@ -50,18 +52,18 @@ iac XO XI dc 0 ac 1
 
 .control
 set num_threads=1
-set currents = ( 40 150 360 )
+set currents = ( 40 360 )
 op
 let vsup = v(vdd)
 set vsup = $&vsup
 
-* Worst of each figure over the three currents
+* Worst of each figure over the two currents
 set cl_min = 0
 set cl_max = 1e3
 set step_min = 1e3
 set step_max = 0
 
-foreach point 1 2 3
+foreach point 1 2
   set current = $currents[$point]
 
   * detector level that gives this core current, at code 0

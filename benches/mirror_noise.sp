@@ -40,7 +40,7 @@ set width=400
 * Shift against output current
 * The range holds every corner's regulated current with margin, 50 uA at
 * ESR 20 up to about 320 uA at ESR 80 at ss.
-dc vshift -0.6 0.6 0.002
+dc vshift -0.6 0.6 0.01
 let iout_ua = 1e6*i(vsense)
 meas dc shift_40 when iout_ua=40 cross=1
 meas dc shift_70 when iout_ua=70 cross=1

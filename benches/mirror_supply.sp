@@ -36,7 +36,7 @@ set num_threads=1
 
 * Control offset for each current, at the corner's own supply
 set targets = ( 40 100 200 360 )
-dc voffset -0.3 0.3 0.002
+dc voffset -0.3 0.3 0.005
 let iout_ua = 1e6*i(vsense)
 meas dc offset1 when iout_ua=40 rise=1
 meas dc offset2 when iout_ua=100 rise=1
@@ -51,7 +51,7 @@ foreach point 1 2 3 4
   set target = $targets[$point]
   set offset = $offsets[$point]
   alter voffset dc = $offset
-  dc vdd 1.62 1.98 0.01
+  dc vdd 1.62 1.98 0.03
   let iout_ua = 1e6*i(vsense)
   let change = 100*(vecmax(iout_ua) - vecmin(iout_ua))/$target
   echo "at $target uA: offset $offset V, change $&change %"

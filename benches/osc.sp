@@ -56,7 +56,7 @@ vrep outrep 0 dc 0.4
 .control
 set num_threads=1
 save v(xi) v(xo) v(clk) v(vdd) v(xdut.vdet) v(xdut.vset) v(xdut.reg) vdd#branch vrep#branch
-save v(IREF) v(xdut.nb) v(xdut.xdet.vsr)
+save v(IREF) v(xdut.nb) v(xdut.xdet.vsr) v(xdut.xdet.track)
 * plates of the bits that code 32 leaves off
 save v(xdut.xbankxi.p0) v(xdut.xbankxi.p1) v(xdut.xbankxi.p2) v(xdut.xbankxi.p3) v(xdut.xbankxi.p4)
 save v(xdut.xbankxo.p0) v(xdut.xbankxo.p1) v(xdut.xbankxo.p2) v(xdut.xbankxo.p3) v(xdut.xbankxo.p4)
@@ -87,6 +87,13 @@ let iref_headroom_v = vdd_end - iref_end
 echo "vset_error_mv = $&vset_error_mv"
 echo "nb_error_mv = $&nb_error_mv"
 echo "iref_headroom_v = $&iref_headroom_v"
+
+* The detector's gate-bias and VSET bypasses open about 25 us after REG.
+* Until they do, VSET is tied to the replica and the error above reads
+* near zero whether or not the bias has settled.
+meas tran track_end find v(xdut.xdet.track) at=25u
+let detector_bypass_v = track_end
+echo "detector_bypass_v = $&detector_bypass_v"
 
 * Highest voltage on an off plate, start-up overshoot included
 meas tran plate_xi0 max v(xdut.xbankxi.p0) from=1u to=25u

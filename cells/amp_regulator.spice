@@ -23,10 +23,11 @@ xcr VDD VSET sr VSS sky130_fd_pr__nfet_01v8_lvt w=13 l=1 ad=3.77 as=3.77 pd=26.5
 * 10 uA, half through the diode
 xct sr NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcd cg cg sr VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 5 uA into the diode; its supply dependence moves cg by millivolts only
+* 5 uA into the diode; LVT, so that xcq keeps its VSD under cg at 1.62 V.
+* Its supply dependence moves cg by millivolts only.
 xcn pcb NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcp pcb pcb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcq cg pcb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcp pcb pcb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xcq cg pcb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * 180 uA of tail in two halves, long for flicker noise
 xta sa NB VSS VSS sky130_fd_pr__nfet_01v8 w=144 l=16 nf=8 ad=20.88 as=26.1 pd=146.3 ps=182.9

@@ -97,6 +97,23 @@ The row stays open at 0.65% (ff_hot) and 0.54% (ss_cold). The fix left is
 a tail with lower overdrive, which means a wider NB reference and every NB
 sink resized with it.
 
+The bench was then changed to hold the control at 40, 100, 200 and 360 uA of
+core current in turn, which covers every corner's regulated point at both
+ESRs (R20), and to report the worst. With that bench the same circuit read
+0.84% at ff_hot (at 100 uA) and 0.68% at ss_cold.
+
+4. A diagnosis at ff_hot and 100 uA split the 0.84%: the pair's split moved
+   0.7% while the tail moved 0.27%. Its two sides carry 14 and 170 uA, so
+   they sit at different inversion levels, and the same DIBL shift of their
+   common VDS moves their currents by different fractions. Cascodes on both
+   drains hold the pair's VDS. With their gate at VBD the pair fell into
+   triode (2.3% at ff_hot). With the gate at a copy of the pair's source
+   level plus a regular-VT diode (`amp_regulator`, xcr and xcd), the five
+   corners read 0.42% (ff_hot), 0.48% (ss_cold) and 0.49% (ff_cold), the
+   worst at 40 or 100 uA (`mirror_supply`, schematic, before the detector
+   and bias changes of R15 to R18 were merged). Matching the FVF bias
+   sink's length to the return sink xnc's had no effect (0.84%).
+
 ## Negative resistance
 
 **321 Ohm at ff_hot.** The core at L=0.15 had a gds of a ninth of its gm at
@@ -137,6 +154,93 @@ more while REG is low, and REG cannot set until a weak PMOS has charged
 cycle while the current through its drain terminal averaged 263 uA, because
 the probe is the channel current of a device that swings below its source. No
 bench averages a device probe.
+
+## Detector noise (R15)
+
+**606 pA/rtHz at tt with the detector in the noise bench.** Once the bench
+kept the detector in circuit, its 1.2 MOhm gate bias against 1 pF
+dominated. The coupling is now 30 pF with 13 MOhm, the follower runs at
+80 uA (W=640) with about 100 pF of hold on VDET and no ripple resistor.
+
+**38 pA/rtHz at tt from the follower's load bias.** Filtering pb at
+2.2 MOhm and 9 pF left the filter resistor's own noise in front. It is
+10 MOhm and 40 pF now.
+
+**NB-sink noise through the load cascode.** The follower's load sat at the
+edge of triode, with 0.19 V between pb and pbl. xrpc went from l=42 to l=70.
+
+**0.32 Vpp at tt, ESR 80, with the gate-bias bypass opened at REG.** XI's DC
+level falls 0.15 to 0.3 V as the core turns class C, and that step stayed
+on dg for the network's 400 us. The bypass now opens about 25 us after REG.
+
+**VSET moved 35 mV by the swing on dg.** Through the closed bypass the swing
+reached VBD. 22 kOhm with 20 pF on nbb keeps it out, and a gate at each end
+of the bypass keeps the open path off dg.
+
+## Amplitude loop margin
+
+**Envelope-only margin of 94 degrees against 22 degrees in a transient** (tt).
+A set-point step in the scaled-crystal circuit overshot by 54%. XI's DC level
+moves with the core current, and an AC-coupled detector with a low corner
+passes it to VDET with a loop gain near 1.2 of positive sign between 0.4 and
+30 kHz. The `amp_loop` bench now measures that path, and the detector couples
+XI's positive peak into VSET, so that the DC level cancels in the pair. See
+`doc/amp_loop.md`.
+
+**Forced-current runs not settled after 10 us at ss_hot.** A 5 kOhm bench
+switch across the core's bias resistor holds XI's DC level for the first 3 us.
+
+## Power-up and bias (R16, R17, R18)
+
+**No operating point at 0 V** (`power_up`, ss_cold). The bench starts from
+0 V with `uic`, and steps are capped at 25 ns, because 2 us steps flipped the
+latch at the reset's release edge.
+
+**Supply detector read high below 0.6 V.** With a plain PMOS load it did; an
+LVT load and an inverter ratioed towards low fixed it.
+
+**Reset pull-up.** A plain PMOS failed below 0.9 V at ss_cold, and REG set at
+0.86 V on the 1 ms ramp. An LVT one at W=1, L=0.35 leaked past the sink at
+ff_hot and never released. It is an LVT at W=0.42, L=2.
+
+**IREF diode clamped with VDD at 0.** A PMOS junction on IREF conducted. That
+PMOS, the NB bypass's, has its own well tied to IREF.
+
+**Off plates at 2.04 V at tt with IREF ramped along.** The 75 pF NB line
+charged in about 5 us, so the core current arrived after VDD had settled,
+while XI still lagged XO through 200 kOhm and 22 pF. A kick that charges NB
+at power-up, and stops where a copy of the diode carries less than IREF,
+brought tt to 1.88 V.
+
+**VBD noise and level.** With the copy's gate on the diode, VBD carried
+264 nV/rtHz. The gate is on NB now, with a filter. At 1.9 MOhm the filter let
+a few nA of rectified detector current move VSET by 8 mV, and at 34 pF VBD
+settled too slowly. It is 230 kOhm and 10 pF.
+
+**VSET frozen mid-transient.** VSET's bypass opened on REG, during the
+amplitude step that REG itself causes, and froze 5 to 7 mV off. It is
+released with the gate-bias bypass now.
+
+## Layout
+
+**MIM size clamped.** Magic's MIM generator caps a side at 30 um, so xc9 came
+out at 900 um2 against 992. The script passes `wmax` and `lmax`.
+
+**Deep n-well floating** (`fvf_mirror`). The ring's tap had no contact, and
+LVS passed. It was found in the extracted netlist.
+
+**capm.11.** The metal3 that joins a MIM's top plate was 0.7 um from the MIM.
+
+**FVF loop margin lost to wiring** (`mirror_loops`, ss_cold). The first
+floorplan left 45.9 degrees against 49.3 on the schematic, mostly from
+capacitance on IIN and coupling from g to IIN. Each metal3 trunk is only as
+long as its taps now, the supplies run between g and the drains, and the
+FVF device sits under the array: 47.6 degrees.
+
+**Osc six times slower on the extracted mirror.** Magic extracts each finger
+as a device, 218 in all. The macro's benches take Magic's netlist with the
+parallel fingers joined again (`layout/merge_fingers.py`), which ran within
+10% of the schematic's time with the same figures.
 
 ## Benches
 
