@@ -53,8 +53,8 @@ class LoopError(Exception):
 
 # Signal processing
 
-def read_columns(path, names):
-    """Columns of an ngspice wrdata file with wr_singlescale and wr_vecnames."""
+def read_wrdata(path):
+    """Header words and numbers of an ngspice wrdata file with wr_vecnames."""
     if not path.is_file():
         raise LoopError(f"ngspice wrote no {path.name}")
     with path.open() as handle:
@@ -63,6 +63,12 @@ def read_columns(path, names):
             data = np.loadtxt(handle, ndmin=2)
         except ValueError as error:
             raise LoopError(f"{path.name}: {error}") from None
+    return header, data
+
+
+def read_columns(path, names):
+    """Columns of an ngspice wrdata file with wr_singlescale and wr_vecnames."""
+    header, data = read_wrdata(path)
     if [word.lower() for word in header] != [name.lower() for name in names]:
         raise LoopError(f"{path.name}: header is {' '.join(header)!r}, expected {' '.join(names)!r}")
     if data.shape[0] < 2 or data.shape[1] != len(names):
@@ -460,14 +466,7 @@ def regulator_run(workdir, header, netlist, template):
 
 def read_ac(path):
     """Frequency and complex gain from wrdata of one complex vector."""
-    if not path.is_file():
-        raise LoopError(f"ngspice wrote no {path.name}")
-    with path.open() as handle:
-        header = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise LoopError(f"{path.name}: {error}") from None
+    header, data = read_wrdata(path)
     if [word.lower() for word in header[:2]] != ["frequency", "gain"] or data.shape[1] != 3:
         raise LoopError(f"{path.name}: expected frequency and a complex gain, got {' '.join(header)!r}")
     if data.shape[0] < 2 or not np.all(np.isfinite(data)):

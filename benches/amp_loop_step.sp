@@ -15,7 +15,7 @@ vdd VDD 0 pwl(0 0 {tramp} {vdd})
 vddb VDDB 0 pwl(0 0 {tramp} {vdd})
 
 * Reference current with its source impedance
-iref 0 IREF dc 10u
+iref 0 IREF dc 10u pwl(0 0 {tramp} 10u)
 rref IREF 0 10Meg
 cref IREF 0 1p
 
@@ -67,6 +67,8 @@ tran 0.5n 60u 0 0.5n
 set wr_singlescale
 set wr_vecnames
 wrdata amp_loop_step.txt v(xi) v(vdet)
+meas tran swing_before pp v(xi) from=43u to=45u
+meas tran swing_after pp v(xi) from=58u to=60u
 .endc
 
 .end

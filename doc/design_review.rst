@@ -1,11 +1,12 @@
 Design review findings
 ======================
 
-The plan was reviewed twice before and during the first cut. The first review
-gave R1 to R14, the second S1 to S4. Each finding keeps its identifier, and
-the test or run that covers it is a row or bench of ``signoff/aarxo.toml``
-unless it says otherwise. Status is that of the schematic; no block is drawn
-yet.
+The plan was reviewed three times. The first review gave R1 to R14, the second
+S1 to S4, and the review of the first cut R15 to R20. Each finding keeps its
+identifier, and the test or run that covers it is a row or bench of
+``signoff/aarxo.toml`` unless it says otherwise. Statuses are those of the
+whole sign-off run that the README's results table names, with the core and
+the mirror extracted from their layouts.
 
 .. list-table::
    :header-rows: 1
@@ -73,8 +74,10 @@ yet.
      - A step at IIN hides the loops' true margins.
      - ``mirror_loops`` breaks each loop at its labelled gate net with Tian's
        probe, at 200 uA and at 5 uA.
-     - ``mirror_stability`` at every corner; planted fault still to come
-     - fixed, fault open
+     - ``mirror_stability`` at every corner; the planted fault
+       ``tests/faults/booster_compensation.patch`` leaves out the booster
+       loop's 2 pF and fails it
+     - fixed
    * - R9
      - critical
      - Summed single-bit runs miss the 64-code reactance by 3 to 14 ppm.
@@ -124,10 +127,10 @@ yet.
      - major
      - The noise and supply benches used the typical VDET at every corner, so
        a corner could be measured near its floor or its start-up current.
-     - Each bench holds VDET at its own corner's regulated level from the osc
-       run at ESR 80 Ohm; the bank bench does the same.
+     - Each bench held VDET at its own corner's regulated level from the osc
+       run at ESR 80 Ohm. That table went stale (R20) and is retired.
      - ``mirror_noise``, ``mirror_supply``, ``bank``
-     - fixed
+     - superseded by R20
    * - S3
      - major
      - Nothing opened the NB filter bypass, and no row showed that it opens.
@@ -147,3 +150,64 @@ yet.
        again with both parts moving together.
      - ``bank`` rows
      - step open, listed
+   * - R15
+     - critical
+     - ``mirror_noise`` drove VDET from an ideal source, so the detector's
+       123 nV/rtHz on VDET never reached the figure (about 390 pA/rtHz at the
+       core against 50).
+     - The bench keeps the detector and ``bias_ref`` and opens the loop only
+       by a DC source at VDET. The detector couples XI through 30 pF into a
+       13 MOhm bias, with an 80 uA follower and no ripple resistor. The
+       ``amp_loop`` bench measures both loop margins, including the path of
+       XI's DC level that the envelope model missed.
+     - ``mirror_noise`` at every corner over 40 to 340 uA, with its five
+       largest contributors; ``loop_margin_scaled`` and ``loop_margin_real``;
+       a set-point step in ``doc/amp_loop.md``
+     - STATUS_R15
+   * - R16
+     - critical
+     - REG followed VDD by leakage on supply ramps of 55 us or more at ff_hot,
+       so both bypasses opened with no swing.
+     - A power-on reset (a supply-level detector and a hold-off from IREF)
+       holds the latch, whose rest state is REG low, until the supply and
+       the bias are up.
+     - ``power_up_reg``: REG after 10 us, 100 us and 1 ms ramps with IREF
+       ramped along, no crystal, every corner; one osc run with a 100 us ramp
+       at ff_hot outside CI
+     - STATUS_R16
+   * - R17
+     - critical
+     - The NB bypass was 470 kOhm at ss_cold, and REG froze VSET before NB
+       had settled, so the amplitude drifted 19% after the osc window.
+     - Transmission-gate bypasses in ``bias_ref`` and the detector, a kick
+       that charges NB at power-up, IREF ramped with VDD in every bench that
+       ramps VDD. The detector's gate-bias and VSET bypasses open about
+       25 us after REG.
+     - ``settled_nb``, ``settled_vset`` and ``detector_released`` on osc at
+       every corner
+     - STATUS_R17
+   * - R18
+     - major
+     - The IREF pin sat near 1.4 V (1.5 V at ss_cold) on a 1.62 V supply, so
+       a PMOS reference source would leave saturation.
+     - The diode sits on the pin, and VBD's level shift comes from a
+       mirrored branch with its own filter.
+     - ``iref_headroom`` on osc at 1.62 V at every corner
+     - STATUS_R18
+   * - R19
+     - major
+     - ``make`` stopped on a machine without pytest, which the main job never
+       uses.
+     - ``make`` checks and installs only what it runs; ``make test`` installs
+       pytest too.
+     - both README commands on a fresh clone with an empty HOME
+     - STATUS_R19
+   * - R20
+     - minor
+     - ``regulated_point.inc`` was typed by hand, went stale, and told
+       corners apart by temperature and supply.
+     - Retired. ``mirror_noise``, ``mirror_supply`` and ``bank`` each cover
+       40 to 360 uA of core current, which holds every corner's regulated
+       point at both ESRs, and report the worst.
+     - ``mirror_noise``, ``mirror_supply``, ``bank``
+     - fixed
