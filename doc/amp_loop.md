@@ -115,6 +115,10 @@ an NMOS one that holds the positive peak, is coupled into VSET through the 60 pF
 level is still the replica's, but above the filter's corner VSET moves with dg's positive peak, so XI's DC
 level and the gate-bias network's noise are common to both inputs of the pair, and the swing counts twice.
 
-The step run was not repeated on this revision. With both paths the bench gives 90 deg for the scaled crystal
-and 92 deg for the real one at tt.
+The step run was repeated on this revision at tt, ESR 80 Ohm, with IREF ramped along with the supply
+(`signoff sim` of `amp_loop_step` at tt, schematic, with the core and mirror extracted). The swing fell from
+0.622 to 0.602 Vpp within 1 us of the step and then crept by 0.4 mV more over 13 us. The largest excursion past
+the final value was 0.9% of the step, inside the cycle-to-cycle ripple, so there is no overshoot to read. That
+agrees with the bench, which gives 90 deg for the scaled crystal and 92 deg for the real one at tt; a
+second-order loop shows no overshoot above about 76 deg.
 
