@@ -31,6 +31,8 @@ vxo xo 0 {xo_level}
 vsense iout xo 0
 vxi xi 0 dc {xo_level}
 
+.nodeset v(reg)=1.62 v(bypass)=0 v(xreg.q)=1.62 v(xreg.qb)=0
+
 .control
 set num_threads=1
 
@@ -44,16 +46,34 @@ meas dc offset3 when iout_ua=200 rise=1
 meas dc offset4 when iout_ua=360 rise=1
 set offsets = ( $&offset1 $&offset2 $&offset3 $&offset4 )
 
-* Supply sweep at each control
+* Supply steps at each control
+* Each step is an operating point of its own from the regulated latch state.
+* A continuous sweep let the latch fall into its other state at 1.98 V at
+* ss_cold, which is not the state being measured.
 set worst = 0
 set worst_ua = 0
+set latch_ok = 1
 foreach point 1 2 3 4
   set target = $targets[$point]
   set offset = $offsets[$point]
   alter voffset dc = $offset
-  dc vdd 1.62 1.98 0.03
-  let iout_ua = 1e6*i(vsense)
-  let change = 100*(vecmax(iout_ua) - vecmin(iout_ua))/$target
+  set low = 1e9
+  set high = 0
+  foreach supply 1.62 1.65 1.68 1.71 1.74 1.77 1.8 1.83 1.86 1.89 1.92 1.95 1.98
+    alter vdd dc = $supply
+    op
+    let now_ua = 1e6*i(vsense)
+    if v(reg) < 0.5*v(vdd) or v(bypass) > 0.5*v(vdd)
+      set latch_ok = 0
+    end
+    if now_ua < $low
+      set low = $&now_ua
+    end
+    if now_ua > $high
+      set high = $&now_ua
+    end
+  end
+  let change = 100*($high - $low)/$target
   echo "at $target uA: offset $offset V, change $&change %"
   if change > $worst
     set worst = $&change
@@ -61,8 +81,13 @@ foreach point 1 2 3 4
   end
 end
 
-echo "change_pct = $worst"
-echo "change_at_ua = $worst_ua"
+* No figure when the latch left its regulated state
+if $latch_ok = 1
+  echo "change_pct = $worst"
+  echo "change_at_ua = $worst_ua"
+else
+  echo "error: the regulated latch left its state during the supply steps"
+end
 .endc
 
 .end

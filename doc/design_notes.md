@@ -155,6 +155,16 @@ cycle while the current through its drain terminal averaged 263 uA, because
 the probe is the channel current of a device that swings below its source. No
 bench averages a device probe.
 
+## Pin load and bank after the detector change
+
+**Code 0 at 7.5 pF at ss_cold.** The quiet detector's positive-peak follower
+loads XI, and with the bank bench at 40 uA the effective load at code 0 rose
+from 6.80 to 7.53 pF. The fixed pin load went from 11.6 to 10.5 pF (plates of
+18 um) and the bank units from 11.8 to 12.0 um, which gave back code 63 at
+ff_hot and 360 uA (12.80 pF with the old units, 13.09 pF with the new), with
+code 0 at ss_hot at 6.95 pF (`bank`, schematic bank, extracted core). The
+step row, already out of reach, reads 0.183 pF at ss_hot.
+
 ## Detector noise (R15)
 
 **606 pA/rtHz at tt with the detector in the noise bench.** Once the bench
@@ -220,6 +230,33 @@ settled too slowly. It is 230 kOhm and 10 pF.
 **VSET frozen mid-transient.** VSET's bypass opened on REG, during the
 amplitude step that REG itself causes, and froze 5 to 7 mV off. It is
 released with the gate-bias bypass now.
+
+**Detector released after the osc window** (open). The detector's gate-bias
+and VSET bypasses open about 25 us after REG, so at the end of the 25 us osc
+window they are still closed and VSET is tied to the replica. A 60 us run at
+tt, 1.62 V, ESR 80 Ohm (the osc deck with its window moved, outside CI) gave
+0.610 Vpp at 23 us and 0.609 Vpp at 58 us, but after the release the
+replica's output sat 47 mV above VSET, which then relaxes through the 1.2 ms
+filter and moves the set point. The `detector_released` row on osc shows it.
+
+**Slow ramps still set REG early** (open). The osc deck with a 100 us supply
+ramp and a 125 us window at ff_hot (outside CI) set REG at 44 us with VDD
+near 0.87 V. The bias then froze at its half-ramp level: at 125 us VSET was
+93 mV from the replica, NB 74 mV from the diode, and XI 0.48 Vpp. A reset
+keyed to a supply level near 1 V cannot tell when a ramped IREF has reached
+its value.
+
+**Latch state lost in the supply sweep** (`mirror_supply`, ss_cold). One
+continuous DC sweep found the latch's other state at 1.98 V and read 3.3%.
+The bench now takes each supply step as an operating point of its own from
+the regulated state, checks REG and BYPASS at each, and gives no figure if
+either moved: 0.32% at ss_cold.
+
+**Slow operating points.** With the cascode bias of the regulator on plain
+PMOS devices (|VT| near 0.95 V), each operating point of the macro took 4500
+iterations and source stepping; LVT devices halved that. DC sweeps still need
+gmin stepping, so the supply and noise benches step in 5 and 10 mV and
+30 mV of supply.
 
 ## Layout
 
