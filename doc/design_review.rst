@@ -163,7 +163,8 @@ the mirror extracted from their layouts.
      - ``mirror_noise`` at every corner over 40 to 340 uA, with its five
        largest contributors; ``loop_margin_scaled`` and ``loop_margin_real``;
        a set-point step in ``doc/amp_loop.md``
-     - STATUS_R15
+     - fixed: ``mirror_noise`` met at every corner, worst near 49.6 pA/rtHz at
+       ff_hot; both loop margins met
    * - R16
      - critical
      - REG followed VDD by leakage on supply ramps of 55 us or more at ff_hot,
@@ -174,7 +175,9 @@ the mirror extracted from their layouts.
      - ``power_up_reg``: REG after 10 us, 100 us and 1 ms ramps with IREF
        ramped along, no crystal, every corner; one osc run with a 100 us ramp
        at ff_hot outside CI
-     - STATUS_R16
+     - open, listed: met with no crystal at the five corners, but the osc run
+       with a 100 us ramp at ff_hot sets REG near 0.87 V, and at 125 C with a
+       1.62 V supply (``make crossings``) REG sets with no crystal
    * - R17
      - critical
      - The NB bypass was 470 kOhm at ss_cold, and REG froze VSET before NB
@@ -185,7 +188,9 @@ the mirror extracted from their layouts.
        25 us after REG.
      - ``settled_nb``, ``settled_vset`` and ``detector_released`` on osc at
        every corner
-     - STATUS_R17
+     - open, listed: ``settled_nb`` and ``settled_vset`` met, but
+       ``detector_released`` fails at every corner, so the osc figures are
+       taken before the detector's bypasses open
    * - R18
      - major
      - The IREF pin sat near 1.4 V (1.5 V at ss_cold) on a 1.62 V supply, so
@@ -193,7 +198,7 @@ the mirror extracted from their layouts.
      - The diode sits on the pin, and VBD's level shift comes from a
        mirrored branch with its own filter.
      - ``iref_headroom`` on osc at 1.62 V at every corner
-     - STATUS_R18
+     - fixed: the pin sits about 0.79 V below VDD at 1.62 V
    * - R19
      - major
      - ``make`` stopped on a machine without pytest, which the main job never
@@ -201,7 +206,8 @@ the mirror extracted from their layouts.
      - ``make`` checks and installs only what it runs; ``make test`` installs
        pytest too.
      - both README commands on a fresh clone with an empty HOME
-     - STATUS_R19
+     - fixed: ``make test`` by ``.ci/run`` on a fresh clone with an empty
+       HOME; ``make`` alone was not run on that clone
    * - R20
      - minor
      - ``regulated_point.inc`` was typed by hand, went stale, and told
