@@ -75,6 +75,28 @@ mirror.
 <!-- results: written by doc/results.py from build/signoff -->
 <!-- end of results -->
 
+Until `doc/results.py` writes the table above from the reports of a whole
+run, these are the worst figures of the rows that had finished in the
+clean-clone `.ci/run` of commit 4132e32, read from its run logs (core and
+mirror extracted, the other blocks on the schematic):
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| function | 23.76 to 24.24 MHz | 23.926 to 24.020 MHz | ss_hot ESR 20, ff_hot |
+| startup | at most 500 cycles | 390 cycles | ss_hot, ESR 20 |
+| amplitude, amplitude_mismatch | 0.5 to 0.9 Vpp | 0.576 to 0.808 Vpp | ff_cold, ff_hot ESR 20 at 1.62 V |
+| mirror_headroom (and mismatch) | at least 0 mV | 353 mV | ss_cold |
+| supply_current | at most 900 uA (tt) | 878 uA | tt |
+| off_plate | at most 1.98 V | 1.736 V | ff_cold |
+| settled_vset, settled_nb | at most 3 mV | 0.52 mV, 1.55 mV | ss_hot, ff_hot |
+| iref_headroom | at least 0.4 V | 0.765 V | ss_cold |
+| detector_released | at most 0.2 V | about 1.6 to 2.0 V | every corner, missed and listed (R17) |
+| negative_resistance | at least 400 Ohm | 601 Ohm | ff_hot |
+| mirror_noise | at most 50 pA/rtHz | 49.6 pA/rtHz | ff_hot |
+| mirror_supply | at most 0.5% | 0.49% | ff_cold |
+| mirror_stability | at least 45 deg | 47.7 deg | ss_cold |
+| loop_margin_scaled, loop_margin_real | at least 45 deg | 84.6 deg, 82.2 deg | ff_cold, ss_cold |
+
 The design's failures, each with its cause and fix, are in
 `doc/design_notes.md`, the review findings and what covers each in
 `doc/design_review.rst`, the amplitude-loop method in `doc/amp_loop.md`, and
