@@ -86,12 +86,12 @@ mirror extracted, the other blocks on the schematic):
 | startup | at most 500 cycles | 390 cycles | ss_hot, ESR 20 |
 | amplitude, amplitude_mismatch | 0.5 to 0.9 Vpp | 0.576 to 0.808 Vpp | ff_cold, ff_hot ESR 20 at 1.62 V |
 | mirror_headroom (and mismatch) | at least 0 mV | 353 mV | ss_cold |
-| supply_current | at most 900 uA (tt) | 878 uA | tt |
+| supply_current | at most 900 uA (tt) | 882 uA | tt |
 | off_plate | at most 1.98 V | 1.736 V | ff_cold |
 | settled_vset, settled_nb | at most 3 mV | 0.52 mV, 1.55 mV | ss_hot, ff_hot |
 | iref_headroom | at least 0.4 V | 0.765 V | ss_cold |
 | detector_released | at most 0.2 V | about 1.6 to 2.0 V | every corner, missed and listed (R17) |
-| negative_resistance | at least 400 Ohm | 601 Ohm | ff_hot |
+| negative_resistance | at least 400 Ohm | 595 Ohm | ff_hot |
 | mirror_noise | at most 50 pA/rtHz | 49.6 pA/rtHz | ff_hot |
 | mirror_supply | at most 0.5% | 0.49% | ff_cold |
 | mirror_stability | at least 45 deg | 47.7 deg | ss_cold |
