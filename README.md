@@ -96,6 +96,8 @@ mirror extracted, the other blocks on the schematic):
 | mirror_supply | at most 0.5% | 0.49% | ff_cold |
 | mirror_stability | at least 45 deg | 47.7 deg | ss_cold |
 | loop_margin_scaled, loop_margin_real | at least 45 deg | 84.6 deg, 82.2 deg | ff_cold, ss_cold |
+| bank_span_low, bank_span_high | at most 7 pF, at least 13 pF | 6.95 pF, 13.09 pF | ss_hot, ff_hot (ff_cold and the samples had not finished) |
+| bank_step | at most 0.12 pF | 0.194 pF | ss_cold, out of reach and listed (R1) |
 
 The design's failures, each with its cause and fix, are in
 `doc/design_notes.md`, the review findings and what covers each in

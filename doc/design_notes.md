@@ -163,7 +163,7 @@ from 6.80 to 7.53 pF. The fixed pin load went from 11.6 to 10.5 pF (plates of
 18 um) and the bank units from 11.8 to 12.0 um, which gave back code 63 at
 ff_hot and 360 uA (12.80 pF with the old units, 13.09 pF with the new), with
 code 0 at ss_hot at 6.95 pF (`bank`, schematic bank, extracted core). The
-step row, already out of reach, reads 0.183 pF at ss_hot.
+step row, already out of reach, reads 0.194 pF at ss_cold in the clean-clone CI run.
 
 ## Detector noise (R15)
 
