@@ -1,5 +1,9 @@
 Aarxo load bank, effective load between XI and XO over 64 codes
 
+* Source stepping alone finds this circuit's operating point. Gmin stepping
+* fails first at most corners and takes about ten times as long.
+.option gminsteps=0
+
 * The effective load moves with the core's current, and every corner
 * regulates somewhere between about 50 uA (ESR 20 Ohm) and 300 uA (ESR 80 Ohm).
 * The bench holds the core at 40 and 360 uA in turn and reports the worst of

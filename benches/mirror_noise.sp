@@ -1,5 +1,9 @@
 Aarxo mirror output noise at 100 kHz over the regulated range, detector in circuit
 
+* Source stepping alone finds this circuit's operating point. Gmin stepping
+* fails first at most corners and takes about ten times as long.
+.option gminsteps=0
+
 * Reference, bias, detector, regulator and mirror. The amplitude loop is
 * opened only by vshift, a noiseless DC source between the detector's VDET
 * and the regulator's input, so the detector, its bias network and VBD all

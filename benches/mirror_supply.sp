@@ -1,5 +1,9 @@
 Aarxo core current over the supply range at fixed regulator control
 
+* Source stepping alone finds this circuit's operating point. Gmin stepping
+* fails first at most corners and takes about ten times as long.
+.option gminsteps=0
+
 * Reference, bias, detector, regulator and mirror, with the mirror's output
 * held at the regulated XO level. The regulator's input is held at a fixed
 * offset from VSET, so the figure is the change of the core current that the

@@ -1,5 +1,9 @@
 Aarxo whole circuit, scaled crystal, start-up from a supply ramp
 
+* Source stepping alone finds this circuit's operating point. Gmin stepping
+* fails first at most corners and takes about ten times as long.
+.option gminsteps=0
+
 * Scaled bench crystal, 24 MHz at 10 pF load
 .param esr=80
 .param cm=0.4p c0x=2p

@@ -1,5 +1,9 @@
 Aarxo negative resistance at the start-up operating point, 24 MHz
 
+* Source stepping alone finds this circuit's operating point. Gmin stepping
+* fails first at most corners and takes about ten times as long.
+.option gminsteps=0
+
 * The crystal's shunt capacitance stays in place; its motional arm is left out.
 .param c0x=2p
 

@@ -36,13 +36,15 @@ xtb sa NB VSS VSS sky130_fd_pr__nfet_01v8 w=144 l=16 nf=8 ad=20.88 as=26.1 pd=14
 xfl IIN NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Regulated detector
-* A 1/20 copy of the VSET side's current against 2.5 uA trips once that side
-* carries more than 50 uA, which happens only near regulation.
+* A 1/36 copy of the VSET side's current against 2.5 uA trips once that side
+* carries half of the tail, 90 uA. In regulation it carries two thirds or
+* more. With no swing and a supply near 1 V it carries up to a fifth at
+* ff_hot, and a trip at 50 uA set REG there on slow ramps.
 * The sense diode is wide so that its VSG stays near 0.7 V at ss_cold and
 * the VSET side keeps 0.2 V of VDS at 1.62 V; at W=20 it fell into triode
 * and the regulated current moved 4.5% over the supply range.
 xps sense sense VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-xpc set sense VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xpc set sense VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=0.5 ad=0.638 as=0.638 pd=5.78 ps=5.78
 xcs set NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcset set VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
@@ -90,12 +92,14 @@ xrr q hold VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 xrb qb arm VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * supply detector
-* xdn sees 0.6 of VDD against an LVT load, so ready rises near 1.05 V at
-* ss_cold. The ready inverter is ratioed towards low,
-* since lvn sits between the rails while the supply is below a threshold.
+* xdn sees half of VDD against an LVT load, so ready rises at 1.06 V at
+* ff_hot and 1.36 V at ss_cold; 0.6 of VDD tripped at 0.83 V at ff_hot,
+* where the pair's no-swing margin is still small. The ready inverter is
+* ratioed towards low, since lvn sits between the rails while the supply is
+* below a threshold.
 * about 1 MOhm in all, 1.8 uA at 1.8 V
-xrd1 VDD lvl VSS sky130_fd_pr__res_high_po w=0.35 l=400
-xrd2 lvl VSS VSS sky130_fd_pr__res_high_po w=0.35 l=600
+xrd1 VDD lvl VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xrd2 lvl VSS VSS sky130_fd_pr__res_high_po w=0.35 l=500
 xdn lvn lvl VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdl lvn VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrn ready lvn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

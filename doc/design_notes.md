@@ -239,12 +239,19 @@ tt, 1.62 V, ESR 80 Ohm (the osc deck with its window moved, outside CI) gave
 replica's output sat 47 mV above VSET, which then relaxes through the 1.2 ms
 filter and moves the set point. The `detector_released` row on osc shows it.
 
-**Slow ramps still set REG early** (open). The osc deck with a 100 us supply
-ramp and a 125 us window at ff_hot (outside CI) set REG at 44 us with VDD
-near 0.87 V. The bias then froze at its half-ramp level: at 125 us VSET was
-93 mV from the replica, NB 74 mV from the diode, and XI 0.48 Vpp. A reset
-keyed to a supply level near 1 V cannot tell when a ramped IREF has reached
-its value.
+**Slow ramps set REG early.** The osc deck with a 100 us supply ramp and a
+125 us window at ff_hot (outside CI) set REG at 44 us with VDD near 0.87 V,
+and `power_up` at ff_hot failed on its 100 us and 1 ms ramps. The supply
+detector tripped at 0.83 V there, and below about 1 V the pair's no-swing
+margin is small: the VSET side carried 22% of the tail with no swing, while
+the latch was set at 28%. Two changes fixed it. The detector's divider is
+now half of VDD, which trips at 1.06 V at ff_hot and 1.47 V at fs_cold
+(0.89 V at sf_hot, the lowest of the crossings). The set comparator's PMOS
+copy is 2.2 um wide, so the latch sets only when the VSET side carries half
+of the tail, which it does in regulation (two thirds or more) but never with
+no swing. `power_up` then read REG under 0.4 mV on every ramp at the five
+corners and at the eight crossings, and the osc amplitudes at ESR 80 Ohm
+moved by less than 1 mV.
 
 **Latch state lost in the supply sweep** (`mirror_supply`, ss_cold). One
 continuous DC sweep found the latch's other state at 1.98 V and read 3.3%.
@@ -254,9 +261,11 @@ either moved: 0.32% at ss_cold.
 
 **Slow operating points.** With the cascode bias of the regulator on plain
 PMOS devices (|VT| near 0.95 V), each operating point of the macro took 4500
-iterations and source stepping; LVT devices halved that. DC sweeps still need
-gmin stepping, so the supply and noise benches step in 5 and 10 mV and
-30 mV of supply.
+iterations and source stepping; LVT devices halved that. Gmin stepping then
+failed at tt, ss_cold and ff_cold before source stepping found the point,
+about 2.6 s an operating point at tt. The macro's decks now skip gmin
+stepping (`.option gminsteps=0`), which found the same points within 20 uV
+in 0.2 to 0.6 s, and the bank bench fell from 765 s to 205 s at tt.
 
 ## Layout
 
