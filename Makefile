@@ -10,7 +10,7 @@ export PIP_NO_CACHE_DIR := 1
 # pip refuses a system Python's site folder unless told
 PIP_INSTALL = $(PYTHON) -m pip install -q $(1) 2>/dev/null || $(PYTHON) -m pip install -q --break-system-packages $(1)
 
-.PHONY: all kit simulator numpy pytest-package test pytest signoff layout crossings pending clean
+.PHONY: all kit simulator numpy pytest-package test pytest signoff layout crossings pending clean logic-tools trim-flow
 
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := build/gds/xo_core.gds build/gds/fvf_mirror.gds
@@ -26,6 +26,10 @@ kit:
 
 simulator:
 	@command -v ngspice >/dev/null || { apt-get update -qq && apt-get install -y -qq ngspice; }
+
+logic-tools:
+	@command -v verilator >/dev/null || { apt-get update -qq && apt-get install -y -qq verilator; }
+	@command -v iverilog >/dev/null || { apt-get update -qq && apt-get install -y -qq iverilog; }
 
 numpy:
 	@$(PYTHON) -c "import numpy" 2>/dev/null || { $(call PIP_INSTALL,numpy); }
@@ -54,7 +58,7 @@ build/merged/fvf_mirror.spice: build/gds/fvf_mirror.gds layout/merge_fingers.py
 pytest: numpy pytest-package
 	$(PYTHON) -m pytest -q tests
 
-signoff: kit simulator numpy layout
+signoff: kit simulator numpy layout logic-tools
 	mkdir -p build
 	@status=0; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
@@ -72,6 +76,11 @@ crossings: kit simulator numpy layout
 	signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) \
 	  --samples 0 -j $(JOBS) --out build/crossings 2>&1 | tee build/crossings.log
 	$(PYTHON) crossings/report.py build/crossings build/crossings.log > doc/crossings.md
+
+# The trim logic through the stock OpenROAD flow, kept in build/trim_flow
+trim-flow: logic-tools
+	@test -d "$(FLOW_HOME)" || { echo "FLOW_HOME is not set: it must point at the OpenROAD flow's folder"; exit 1; }
+	$(PYTHON) benches/trim_flow.py --work build/trim_flow
 
 pending:
 	@cat signoff/pending

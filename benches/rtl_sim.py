@@ -30,12 +30,12 @@ def require(tool):
     return path
 
 
-def run(command, timeout, cwd=None):
+def run(command, timeout, cwd=None, env=None):
     """Standard output of a command that must exit with 0 within timeout seconds."""
     name = Path(str(command[0])).name
     try:
         result = subprocess.run([str(word) for word in command], cwd=cwd, capture_output=True,
-                                text=True, timeout=timeout)
+                                text=True, timeout=timeout, env=env)
     except subprocess.TimeoutExpired:
         raise SimError(f"{name} ran past {timeout} s") from None
     except OSError as error:

@@ -63,6 +63,7 @@ module xo_trim_tb;
       measurements++;
       measured_code.push_back(code);
       measured_count.push_back(count);
+      $display("%s: window %0d, code %0d, count %0d", case_name, measurements, code, count);
     end
 
   task automatic check_measurements();
@@ -122,6 +123,25 @@ module xo_trim_tb;
     #(ref_period_ns);
   endtask
 
+  // The search's decisions redone from its own counts: each trial code, then the nearer of the last two
+  task automatic replay_search();
+    logic [5:0] found;
+    found = '0;
+    if (measured_code.size() != 8) return;
+    for (int index = 0; index < 6; index++) begin
+      if (measured_code[index] != (found | (6'd32 >> index)))
+        fail($sformatf("window %0d measured code %0d, expected %0d", index + 1, measured_code[index],
+                       found | (6'd32 >> index)));
+      if (measured_count[index] > target) found = measured_code[index];
+    end
+    if (measured_code[6] != found || measured_code[7] != found + 6'd1)
+      fail($sformatf("neighbours %0d and %0d measured after code %0d", measured_code[6], measured_code[7], found));
+    if (abs_real(real'(measured_count[7]) - real'(target)) < abs_real(real'(measured_count[6]) - real'(target)))
+      found = found + 6'd1;
+    if (code != found)
+      fail($sformatf("kept code %0d, the nearer count is at code %0d", code, found));
+  endtask
+
   // Result of a finished search against the best code of the sweep
   task automatic check_result(input int expected_measurements);
     int best;
@@ -130,6 +150,7 @@ module xo_trim_tb;
       if (abs_real(code_hz[value] - NOMINAL_HZ) < abs_real(code_hz[best] - NOMINAL_HZ))
         best = value;
 
+    replay_search();
     check_measurements();
     if (busy || !done || error)
       fail($sformatf("status busy %0d done %0d error %0d", busy, done, error));

@@ -10,6 +10,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import rtl_sim  # noqa: E402
 import trim  # noqa: E402
 import trim_logic  # noqa: E402
+import trim_flow  # noqa: E402
 import trim_reset  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases" / "trim"
@@ -105,3 +106,35 @@ def test_unknown_outputs_known_answer():
 def test_unknown_outputs_short_or_garbled_fails(text):
     with pytest.raises(rtl_sim.SimError):
         trim_reset.unknown_outputs(text)
+
+
+# Flow
+
+def test_slacks_known_answer():
+    setup, hold = trim_flow.read_slacks((CASES / "flow_timing.txt").read_text())
+    assert setup == pytest.approx(2.5759)
+    assert hold == pytest.approx(0.0880)
+
+
+def test_slacks_worst_in_both_orders():
+    lines = ["slack setup slow -0.3", "slack setup fast 0.2", "slack hold slow 0.4", "slack hold fast -0.1"]
+    for order in (lines, lines[::-1]):
+        assert trim_flow.read_slacks("\n".join(order)) == pytest.approx((-0.3, -0.1))
+
+
+@pytest.mark.parametrize("change", [("slack hold fast 0.0880\n", ""), ("0.0880", "0.08x"),
+                                    ("11.8765", "1e30"), ("slack hold slow", "slack hold fast")])
+def test_slacks_missing_garbled_or_untimed_fail(change):
+    text = (CASES / "flow_timing.txt").read_text().replace(*change)
+    with pytest.raises(rtl_sim.SimError):
+        trim_flow.read_slacks(text)
+
+
+def test_route_violations_known_answer():
+    assert trim_flow.read_route_violations(CASES / "flow_route.json") == 5
+
+
+@pytest.mark.parametrize("name", ["flow_route_garbled.json", "no_such_route.json", "flow_timing.txt"])
+def test_route_violations_missing_or_garbled_fail(name):
+    with pytest.raises(rtl_sim.SimError):
+        trim_flow.read_route_violations(CASES / name)
