@@ -55,8 +55,8 @@ def main():
         if args.params:
             params = Path(args.params).resolve()
         else:
-            params = (work / "xo_params.txt").resolve()
-            log = run([sys.executable, "benches/model_params.py", params], PARAMS_TIMEOUT_S)
+            params = (work / "xo_model.params").resolve()
+            log = run([sys.executable, "benches/model_params.py", "--out", params], PARAMS_TIMEOUT_S)
             (work / "model_params.log").write_text(log)
         if not params.is_file():
             raise SimError(f"no parameter file {params}")

@@ -59,9 +59,10 @@ The search then measures `found` and `found + 1` again and keeps the one whose c
 (on a tie it keeps `found`). Without this step the error could reach a whole step, 2 to 3 ppm, instead of
 half of one. At code 63 there is no upper neighbour, and the search ends after the seventh window.
 
-An example at a -14 ppm crystal on the logic bench's parameters, with a 2^21-cycle window: the first six
-windows try 32, 16, 24, 20, 18 and 19 and end on 18; 18 reads 0.33 ppm above 24 MHz and 19 reads 1.45 ppm
-below, so 18 is kept.
+An example from the logic bench, a -14 ppm crystal with a 2^21-cycle window (target 2,097,144): the first
+six windows try 32, 16, 24, 20, 18 and 19, and keep 16 and 18 (counts 2,097,153 and 2,097,145). Code 18 then
+counts 2,097,145 and code 19 counts 2,097,141, so 18 is kept, at 0.33 ppm above 24 MHz where 19 would be
+1.45 ppm below.
 
 ## Timing of a trim
 
@@ -116,14 +117,22 @@ to 24 MHz within two counts. The cases are:
 | start_busy | +4 | a second start in the second window: ignored, exactly eight windows |
 | longest_window | 0 | window 2^26 - 1 at a 50 MHz reference: the first count (32.2 million) right |
 
-The planted fault `tests/faults/trim_nearest_step.patch` turns the nearest-neighbour comparison round, and
-`trim_logic` reports failures for it.
+Run with `signoff sim signoff/aarxo.toml trim_logic --corner tt --samples 0`, the bench reported no failures
+in 3.0 minutes, of which the longest-window case takes about one. `trim_reset` reported no unknown output.
+The planted fault `tests/faults/trim_nearest_step.patch` turns the nearest-neighbour comparison round. On a
+patched copy, `benches/trim_logic.py` reported 9 failures in 8 of the 11 cases.
 
 The `trim` bench runs `benches/model_params.py` for the corner, then the model and the logic in Verilator with
 a 1 MHz reference and a 2^22-cycle window at crystal offsets of -25 to +25 ppm in steps of 5. After each search
 it reads the model's frequency at every code. `error_ppm` is the largest distance from 24 MHz of the
 frequency at the code the search kept, and `best_code_error_ppm` the same for the best of the 64 codes, which
-is the bank's own limit. One offset takes about 14 s of CPU.
+is the bank's own limit. One offset takes about 14 s of CPU, so the eleven take about 2.6 minutes after
+the block runs.
+
+At tt, run with the model and its parameter script beside the logic (`signoff sim signoff/aarxo.toml trim
+--corner tt --samples 0`), every offset ended on the best code, and `error_ppm` read 0.893 ppm at +5 ppm.
+The codes ran from 22 at -25 ppm to 46 at +25 ppm, about 2.5 ppm a step. The other corners have not been
+run.
 
 ## Flow
 
@@ -140,7 +149,8 @@ corners and the flow's extracted parasitics (`flow/timing.tcl`).
 | worst hold slack, slow | 0.677 ns |
 | worst hold slack, fast | 0.088 ns |
 | routing and antenna violations | 0 |
-| flow run | 7.7 minutes, 10.8 CPU-minutes on 2 threads |
+| flow run | 7.5 minutes, 11.6 CPU-minutes on 2 threads |
 
-The slow corner's worst setup path runs from the `target` input through the distance comparison into
+These figures are from `signoff sim signoff/aarxo.toml trim_flow --corner tt --samples 0`. The slow
+corner's worst setup path runs from the `target` input through the distance comparison into
 `count`. The Liberty files stop at 100 C, so the 125 C end of the macro's range is not timed.
