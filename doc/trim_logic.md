@@ -120,7 +120,7 @@ to 24 MHz within two counts. The cases are:
 Run with `signoff sim signoff/aarxo.toml trim_logic --corner tt --samples 0`, the bench reported no failures
 in 3.0 minutes, of which the longest-window case takes about one. `trim_reset` reported no unknown output.
 The planted fault `tests/faults/trim_nearest_step.patch` turns the nearest-neighbour comparison round. On a
-patched copy, `benches/trim_logic.py` reported 9 failures in 8 of the 11 cases.
+patched copy, `benches/trim_logic.py` reported 9 failures in 6 of the 11 cases.
 
 The `trim` bench runs `benches/model_params.py` for the corner, then the model and the logic in Verilator with
 a 1 MHz reference and a 2^22-cycle window at crystal offsets of -25 to +25 ppm in steps of 5. After each search
