@@ -73,6 +73,23 @@ crossings: kit simulator numpy layout
 	  --samples 0 -j $(JOBS) --out build/crossings 2>&1 | tee build/crossings.log
 	$(PYTHON) crossings/report.py build/crossings build/crossings.log > doc/crossings.md
 
+# The datasheet's curves from runs at tt, not run by CI
+# The amplitude plot reads a whole sign-off run's values.csv, or the one that
+# AMPLITUDE_VALUES names; the frequency plot reads the model bench's log.
+.PHONY: plots matplotlib
+PLOT_RUNS := build/plots
+AMPLITUDE_VALUES ?= build/signoff/aarxo/spec/values.csv
+MODEL_LOG ?= build/signoff/aarxo/spec/model/tt/command.log
+
+matplotlib:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || { $(call PIP_INSTALL,matplotlib); }
+
+plots: kit simulator numpy matplotlib layout
+	signoff sim doc/plots.toml plot_mirror plot_startup --corner tt --samples 0 -j 2 --out $(PLOT_RUNS)
+	$(PYTHON) doc/plots.py --mirror-run $(PLOT_RUNS)/spec/plot_mirror/tt --startup-run $(PLOT_RUNS)/spec/plot_startup/tt \
+	  $(if $(wildcard $(AMPLITUDE_VALUES)),--values $(AMPLITUDE_VALUES)) --model-log $(MODEL_LOG)
+	@test -f $(AMPLITUDE_VALUES) || echo "note: $(AMPLITUDE_VALUES) is missing, so doc/amplitude_esr.png was not redrawn"
+
 pending:
 	@cat signoff/pending
 
