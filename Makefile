@@ -75,11 +75,14 @@ crossings: kit simulator numpy layout
 
 # The datasheet's curves from runs at tt, not run by CI
 # The amplitude plot reads a whole sign-off run's values.csv, or the one that
-# AMPLITUDE_VALUES names; the frequency plot reads the model bench's log.
+# AMPLITUDE_VALUES names, or else the osc runs of an unfinished whole run; the
+# frequency plot reads the model bench's log.
 .PHONY: plots matplotlib
 PLOT_RUNS := build/plots
 AMPLITUDE_VALUES ?= build/signoff/aarxo/spec/values.csv
+OSC_RUNS ?= build/signoff/aarxo/spec
 MODEL_LOG ?= build/signoff/aarxo/spec/model/tt/command.log
+AMPLITUDE_SOURCE = $(if $(wildcard $(AMPLITUDE_VALUES)),--values $(AMPLITUDE_VALUES),$(if $(wildcard $(OSC_RUNS)/osc),--osc-runs $(OSC_RUNS)))
 
 matplotlib:
 	@$(PYTHON) -c "import matplotlib" 2>/dev/null || { $(call PIP_INSTALL,matplotlib); }
@@ -87,8 +90,8 @@ matplotlib:
 plots: kit simulator numpy matplotlib layout
 	signoff sim doc/plots.toml plot_mirror plot_startup --corner tt --samples 0 -j 2 --out $(PLOT_RUNS)
 	$(PYTHON) doc/plots.py --mirror-run $(PLOT_RUNS)/spec/plot_mirror/tt --startup-run $(PLOT_RUNS)/spec/plot_startup/tt \
-	  $(if $(wildcard $(AMPLITUDE_VALUES)),--values $(AMPLITUDE_VALUES)) --model-log $(MODEL_LOG)
-	@test -f $(AMPLITUDE_VALUES) || echo "note: $(AMPLITUDE_VALUES) is missing, so doc/amplitude_esr.png was not redrawn"
+	  $(AMPLITUDE_SOURCE) --model-log $(MODEL_LOG)
+	@test -n "$(AMPLITUDE_SOURCE)" || echo "note: no whole run in $(OSC_RUNS), so doc/amplitude_esr.png was not redrawn"
 
 pending:
 	@cat signoff/pending

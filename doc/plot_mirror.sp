@@ -81,8 +81,9 @@ let iout_ua = 1e6*i(vsense)
 meas dc shift_210 when iout_ua=210 cross=1
 alter vshift dc = $&shift_210
 op
+* the spectrum is the plot before the integrated noise
 noise v(sense) vdd dec 10 1k 10Meg
-setplot noise1
+setplot previous
 let noise_pa = 1e12*onoise_spectrum
 wrdata plot_noise.txt noise_pa
 .endc
