@@ -89,8 +89,10 @@ set num_threads=1
 set width=400
 
 * Shift against core current
-* At ESR 80 Ohm every corner regulates between about 150 and 300 uA.
-dc vshift -0.6 0.6 0.01
+* At ESR 80 Ohm every corner regulates between about 150 and 300 uA, which
+* the five corners reach with shifts of -0.26 to -0.13 V. Each point of the
+* sweep costs a gmin-stepped solve, so the sweep keeps to -0.45 to 0.05 V.
+dc vshift -0.45 0.05 0.01
 let iout_ua = 1e6*i(vsense)
 meas dc shift_1 when iout_ua=120 cross=1
 meas dc shift_2 when iout_ua=160 cross=1

@@ -103,6 +103,8 @@ The design's failures, each with its cause and fix, are in
 `doc/design_notes.md`, the review findings and what covers each in
 `doc/design_review.rst`, the amplitude-loop method in `doc/amp_loop.md`, and
 the runs at the crossings outside the five corners in `doc/crossings.md`.
+The datasheet is `doc/datasheet.md`, with its curves redrawn by `make plots`,
+and the production trim steps are in `doc/trim_procedure.md`.
 
 ## Use
 
