@@ -223,6 +223,12 @@ def settle_time(time, value, band=0.05, points=200):
     return float(time[last * points]), final
 
 
+def amplitude_range(points):
+    """Lowest and highest amplitude over every corner, supply and ESR."""
+    values = [value for series in points.values() for _, value in series]
+    return min(values), max(values)
+
+
 def worst_error_ppm(model, transistor):
     """Largest model error against the transistors over the codes, in ppm, either sign."""
     return float(np.max(np.abs(np.asarray(model) / np.asarray(transistor) - 1))) * 1e6
@@ -306,8 +312,8 @@ def plot_amplitude(points, out):
     axes.set_ylim(0.45, 0.95)
     axes.legend(fontsize=6, ncol=4, loc="lower left")
     save(fig, out / "amplitude_esr.png")
-    flat = [value for series in points.values() for _, value in series]
-    return [("amplitude_min_vpp", min(flat)), ("amplitude_max_vpp", max(flat))]
+    low, high = amplitude_range(points)
+    return [("amplitude_min_vpp", low), ("amplitude_max_vpp", high)]
 
 
 def plot_model(log, out):

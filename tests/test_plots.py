@@ -207,3 +207,11 @@ def test_osc_amplitudes_garbled(tmp_path):
     (run / "post.log").write_text("xi_vpp = big\n")
     with pytest.raises(plots.PlotError, match="not a number"):
         plots.osc_amplitudes(tmp_path)
+
+
+def test_amplitude_range_both_orders():
+    points = {("tt", None): [(20.0, 0.75), (80.0, 0.61)], ("ff_cold", None): [(20.0, 0.70), (80.0, 0.58)],
+              ("ff_hot", 1.62): [(20.0, 0.81), (80.0, 0.65)]}
+    assert plots.amplitude_range(points) == (0.58, 0.81)
+    reordered = {key: series[::-1] for key, series in reversed(list(points.items()))}
+    assert plots.amplitude_range(reordered) == (0.58, 0.81)

@@ -15,7 +15,7 @@ steps.
 
 Every figure below names the run and the view that produced it. "Extracted"
 means that the run simulated the drawn core and mirror from their extracted
-netlists (capacitance only) with every other block on its schematic. Figures
+netlists (capacitance only) with the other blocks on their schematics. Figures
 marked as estimates are not simulations of the quantity itself.
 
 ## Pins
@@ -42,8 +42,8 @@ marked as estimates are not simulations of the quantity itself.
 | Crystal shunt capacitance C0 | | 2 | | pF | |
 | Crystal ESR | 20 | | 80 | Ohm | verified at both ends |
 | Crystal offset at 10 pF | -25 | | 25 | ppm | the range that the trim search is specified for |
-| B0..B5 drive | | | | | static CMOS levels at VDD, driven by sky130_fd_sc_hd__buf_2 in every bench |
-| CLK load | | | | | four sky130_fd_sc_hd__inv_2 inputs and 20 fF, as in every bench |
+| B0..B5 drive | | | | | static CMOS levels at VDD, driven by sky130_fd_sc_hd__buf_2 in the benches |
+| CLK load | | | | | four sky130_fd_sc_hd__inv_2 inputs and 20 fF, as in the benches |
 
 ## Electrical characteristics
 
@@ -54,7 +54,7 @@ The runs are:
   not finished). Min and max are over the five sign-off corners (tt at 1.8 V and
   27 C; ss at 1.62 V and ff at 1.98 V, each at -40 and 125 C) and, where the row
   says so, the 1.62 V runs and both ESRs. Typ is tt at 1.8 V. The core and the
-  mirror are extracted in every row. Transients use the scaled bench crystal
+  mirror are extracted in all of these rows. Transients use the scaled bench crystal
   (Cm 0.4 pF, same frequency and ESR), so start-up and regulation settle in a
   few hundred cycles.
 * **PN run**: `signoff sim signoff/aarxo.toml phase_noise --corner
@@ -72,7 +72,7 @@ The runs are:
 | XI amplitude, 8 mismatch samples | 0.609 | | 0.757 | Vpp | tt, 1.62 V, ESR 20 and 80 Ohm | CI run, osc, extracted | met (0.5 to 0.9) |
 | Negative resistance, start-up current | 595 | 743 | 892 | Ohm | 24 MHz, code nearest 10 pF, C0 included | CI run, rneg, extracted | met (at least 400) |
 | Supply current, regulated | | 882 | | uA | tt, 1.8 V, 27 C, ESR 80 Ohm, IREF included | CI run, osc, extracted | met (at most 900) |
-| Supply current, regulated, every corner | 693 | | 975 | uA | ESR 20 and 80 Ohm; 975 at ss_hot, ESR 80 | CI run, osc, extracted | for information |
+| Supply current, regulated, all corners | 693 | | 975 | uA | ESR 20 and 80 Ohm; 975 at ss_hot, ESR 80 | CI run, osc, extracted | for information |
 | Mirror output current noise at 100 kHz | | 45.6 | 49.6 | pA/rtHz | 40 to 340 uA, worst point; bench reference included | CI run, mirror_noise, extracted | met (at most 50) |
 | Mirror output change over 1.62 to 1.98 V | | 0.35 | 0.49 | % | DC, regulator control held, 40 to 360 uA | CI run, mirror_supply, extracted | met (at most 0.5) |
 | Mirror loops, least phase margin | 47.7 | 53.0 | | deg | start-up current and floor | CI run, mirror_loops, extracted | met (at least 45) |
@@ -111,7 +111,7 @@ and its motional arm left out. `benches/phase_noise.py` then adds three parts:
     L(fm) = F k T / (2 Ps) * (f0 / (2 QL fm))^2  +  vn,XI^2 / Vpk^2  +  (1/2) (df/dI * in(fm) / fm)^2
 
 The first is Leeson's resonator term. F k T = en^2 / (4 Rm), where en is the
-noise in series with the motional arm at 24 MHz (the ESR's own noise and all
+noise in series with the motional arm at 24 MHz (the ESR's thermal noise and all
 that the core, the bias resistor, the banks, the detector and the squarer put on
 XI and XO). Ps = Rm Im^2 / 2 is the carrier power in the ESR, with the motional
 current Im taken from XI at 0.5 Vpp, the lowest amplitude that the amplitude row
@@ -124,7 +124,7 @@ reference) moves the frequency through df/dI, the pushing that the core's gm
 causes through C0 in the Pierce network.
 
 At 10 kHz the crystal's half bandwidth (f0 / 2 QL, about 1.2 kHz) is well below
-the offset. The pushed part is the largest at every corner, and the figure is
+the offset. The pushed part is the largest at all five corners, and the figure is
 the worst of the five currents, always the highest (340 uA). That is above
 every corner's regulated current at ESR 80 Ohm (156 to 299 uA in the amp_loop
 runs of the CI run), so the figure bounds the estimate at the regulated point:
@@ -153,9 +153,8 @@ crystal, extracted).
 
 XI from the start of a 1 us supply ramp, tt, ESR 80 Ohm, scaled crystal. The
 dashed line is where the peak-to-peak swing stays within 5% of its final
-0.61 Vpp (14 us). From a `signoff sim doc/plots.toml plot_startup --corner tt`
-run of `doc/plot_startup.sp` as at commit 81fc0cb, which is how `make plots`
-runs it, extracted.
+0.61 Vpp (14 us). From `doc/plot_startup.sp` at tt in `make plots` at commit
+4a0ec86, extracted.
 
 ![Core current per volt of supply ripple](supply_rejection.png)
 
@@ -164,10 +163,10 @@ the mirror output at the regulated XO level. With the regulator's control held,
 as in the mirror_supply row, the ripple reaches the core current through the
 mirror and the regulator alone: 1 to 1.6 uA/V (under 0.8% of the core current
 per volt) up to 50 kHz, rising above 100 kHz as the mirror's loops lose gain. With
-the amplitude loop opened at the detector output instead, the detector's own
+the amplitude loop opened at the detector output instead, the detector's
 supply coupling adds 25 to 40 uA/V from 1 kHz up. Above about 4 MHz both curves
-meet. From a `signoff sim doc/plots.toml plot_mirror --corner tt` run at commit
-81fc0cb, as `make plots` runs it, extracted mirror.
+meet. From `doc/plot_mirror.sp` at tt in `make plots` at commit 4a0ec86,
+extracted mirror.
 
 ![Core current noise](mirror_noise.png)
 
@@ -192,7 +191,7 @@ in parallel with 1 pF, and a noisier reference adds to the mirror noise.
 
 **Load code.** B0..B5 set both banks together, equal on XI and XO. The
 effective load between the pins, C0 excluded, runs from at most 7 pF at code 0
-to at least 13 pF at code 63 at every corner, in steps of 0.12 to 0.19 pF. The
+to at least 13 pF at code 63 at all five corners, in steps of 0.12 to 0.19 pF. The
 code nearest 10 pF is 40 at tt and moves from 29 (ss_hot) to 52 (ff_cold), so
 the code is found per part by the trim and not fixed in the design. The bank's
 switches must see static levels, since a code change while running moves the

@@ -1,6 +1,6 @@
 # Aarxo trim procedure
 
-Every part is trimmed once on the tester, with its own crystal fitted. The trim
+Each part is trimmed once on the tester, with its crystal fitted. The trim
 logic (`rtl/xo_trim.sv`) counts the macro's clock against the tester's reference
 over a gate window and searches the 6-bit load code, so the tester only has to
 supply a clock, two numbers and a start, wait, and program the code that the
@@ -32,7 +32,7 @@ from `code` only after the trim.
 
 The window sets the count resolution. With a gate of 2^22 oscillator cycles
 (about 175 ms), one count is 0.24 ppm, which is small against the bank's step of
-about 1 to 2 ppm. The window is given in clk_ref cycles and the target is the
+about 2 to 3 ppm near 10 pF. The window is given in clk_ref cycles and the target is the
 count that an oscillator exactly at 24 MHz would give over it:
 
     window = round(T_gate * f_ref)
@@ -43,7 +43,7 @@ For a 12 MHz reference, for example, `window` = 2,097,152 (174.8 ms) and
 2^26 - 1 reference cycles and the count 2^26 - 1 oscillator cycles (2.8 s at
 24 MHz). A target above 2^26 - 1 is a setup error of the tester program.
 
-The reference's own error goes straight into the trimmed frequency, 1 ppm for
+The reference's error goes straight into the trimmed frequency, 1 ppm for
 1 ppm, so the reference should be better than 0.1 ppm (a disciplined source or
 a tester clock with a calibration of that order).
 
@@ -51,14 +51,15 @@ a tester clock with a calibration of that order).
 
 1. Power the die, with VDD between 1.62 and 1.98 V and 10 uA into IREF, and the
    crystal fitted. The macro starts by itself. With the real crystal the
-   amplitude takes about 1 ms to grow and settle, and the bias filters relax for
-   about 1.2 ms after the regulated latch sets (both estimates in the
-   datasheet), so the tester waits at least 10 ms
-   after the supply and IREF are up. A search started earlier still gets full
-   windows, because the logic opens each gate only after clk_osc has answered,
-   but the frequency moves while the amplitude and the bias settle.
-2. Hold `rst_n` low for at least two clk_ref cycles with clk_ref running, then
-   release it and wait two more clk_ref cycles.
+   amplitude takes about 1 ms to grow and settle, and the bias filters relax
+   for about 1.2 ms after the regulated latch sets (both estimates in the
+   datasheet), so the tester waits at least 10 ms after the supply and IREF
+   are up. A search started earlier still gets full windows, because the logic
+   opens each gate only after clk_osc has answered, but the frequency moves
+   while the amplitude and the bias settle.
+2. Hold `rst_n` low for at least two clk_ref cycles with clk_ref running and
+   `start` low, then release it and wait two more clk_ref cycles. A `start`
+   that is already high when the reset releases counts as a rising edge.
 3. Set `window` and `target`, which must stay constant for the whole search.
 4. Raise `start` for at least one clk_ref cycle. `busy` rises on the next
    clk_ref edge.
@@ -74,19 +75,20 @@ a tester clock with a calibration of that order).
 7. Program `code` into the part's non-volatile trim bits, B5 first as the most
    significant bit.
 8. Check the programmed part: with the programmed code driving the bank,
-   measure CLK with the tester's own counter over the same gate and compare it
+   measure CLK with a counter on the tester over the same gate and compare it
    with 24 MHz. The limit is the specification's 2 ppm plus the reference's
    error.
 
 ## Codes at the ends of the range
 
 The search ends normally at code 0 or 63 when the crystal is pulled outside the
-bank's span, which is 7 to 13 pF of effective load at every corner. A part
-whose result is 0 or 63 and whose (count / target - 1) exceeds 2 ppm can't be
-trimmed with its crystal and is rejected. By the crystal's pulling alone, the
-span moves the frequency from about +55 ppm (7 pF) to -33 ppm (13 pF) against
-the 10 pF point, which covers crystal offsets of 25 ppm either way, and the `trim` bench runs the search on the model
-over those offsets.
+bank's span, which is 7 to 13 pF of effective load at the five sign-off
+corners. A part whose result is 0 or 63 and whose (count / target - 1) exceeds
+2 ppm can't be trimmed with its crystal and is rejected. By the crystal's
+pulling alone, the span moves the frequency from about +55 ppm (7 pF) to
+-33 ppm (13 pF) against the 10 pF point, which covers crystal offsets of 25 ppm
+either way, and the `trim` bench runs the search on the model over those
+offsets.
 
 ## On error
 
