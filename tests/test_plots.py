@@ -215,3 +215,19 @@ def test_amplitude_range_both_orders():
     assert plots.amplitude_range(points) == (0.58, 0.81)
     reordered = {key: series[::-1] for key, series in reversed(list(points.items()))}
     assert plots.amplitude_range(reordered) == (0.58, 0.81)
+
+
+def test_model_table_transistors_first(tmp_path):
+    # the model bench prints its operating point, then the transistors' column before the model's
+    lines = ["regulated point: amplitude_vpp 0.68, icore_ua 184, start_code 41",
+             "code  transistors_hz     model_hz           error_ppm"]
+    for code in range(64):
+        transistor = 24e6 * (1 + (60 - code) * 2e-6)
+        model = transistor * (1 + (-0.8e-6 if code == 7 else 0.1e-6))
+        lines.append(f"{code:4d}  {transistor:.3f}  {model:.3f}  {(model / transistor - 1) * 1e6:+.4f}")
+    lines += ["worst code 7", "freq_error_ppm = 0.8"]
+    path = tmp_path / "command.log"
+    path.write_text("\n".join(lines) + "\n")
+    _, model, transistor = plots.model_table(path)
+    assert transistor[60] == pytest.approx(24e6)
+    assert plots.worst_error_ppm(model, transistor) == pytest.approx(0.8, rel=1e-3)
