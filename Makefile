@@ -82,6 +82,26 @@ trim-flow: logic-tools
 	@test -d "$(FLOW_HOME)" || { echo "FLOW_HOME is not set: it must point at the OpenROAD flow's folder"; exit 1; }
 	$(PYTHON) benches/trim_flow.py --work build/trim_flow
 
+# The datasheet's curves from runs at tt, not run by CI
+# The amplitude plot reads a whole sign-off run's values.csv, or the one that
+# AMPLITUDE_VALUES names, or else the osc runs of an unfinished whole run; the
+# frequency plot reads the model bench's log.
+.PHONY: plots matplotlib
+PLOT_RUNS := build/plots
+AMPLITUDE_VALUES ?= build/signoff/aarxo/spec/values.csv
+OSC_RUNS ?= build/signoff/aarxo/spec
+MODEL_LOG ?= build/signoff/aarxo/spec/model/tt/command.log
+AMPLITUDE_SOURCE = $(if $(wildcard $(AMPLITUDE_VALUES)),--values $(AMPLITUDE_VALUES),$(if $(wildcard $(OSC_RUNS)/osc),--osc-runs $(OSC_RUNS)))
+
+matplotlib:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || { $(call PIP_INSTALL,matplotlib); }
+
+plots: kit simulator numpy matplotlib layout
+	signoff sim doc/plots.toml plot_mirror plot_startup --corner tt --samples 0 -j 2 --out $(PLOT_RUNS)
+	$(PYTHON) doc/plots.py --mirror-run $(PLOT_RUNS)/spec/plot_mirror/tt --startup-run $(PLOT_RUNS)/spec/plot_startup/tt \
+	  $(AMPLITUDE_SOURCE) --model-log $(MODEL_LOG)
+	@test -n "$(AMPLITUDE_SOURCE)" || echo "note: no whole run in $(OSC_RUNS), so doc/amplitude_esr.png was not redrawn"
+
 pending:
 	@cat signoff/pending
 
