@@ -17,6 +17,10 @@ Aarxo phase noise at 10 kHz, an estimate from .noise at the regulated point
 *   the core current's noise at 10 kHz, detector, reference and mirror
 *     included,
 * and benches/phase_noise.py turns them into the Leeson-form figure.
+* Source stepping alone finds this circuit's operating point. Gmin stepping
+* fails first at most corners and takes about ten times as long.
+.option gminsteps=0
+
 .param esr=80
 .param c0x=2p
 .param xo_level=0.4

@@ -7,6 +7,10 @@ Aarxo core current against supply ripple and its noise spectrum, regulated point
 * mirror_noise does, or from VSET plus the shift (sel = 1), which holds the
 * regulator's control as mirror_supply does. The shift sets the core current
 * to 210 uA, the typical corner's regulated current with ESR 80 Ohm.
+* Source stepping alone finds this circuit's operating point. Gmin stepping
+* fails first at most corners and takes about ten times as long.
+.option gminsteps=0
+
 .param xo_level=0.4
 
 vdd VDD 0 dc {vdd} ac 1

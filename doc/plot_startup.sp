@@ -2,6 +2,10 @@ Aarxo start-up of XI from a supply ramp, scaled crystal
 
 * The osc bench's circuit at code 32 without its compliance replica, saving
 * XI only. The supply and IREF ramp over 1 us.
+* Source stepping alone finds this circuit's operating point. Gmin stepping
+* fails first at most corners and takes about ten times as long.
+.option gminsteps=0
+
 .param esr=80
 .param cm=0.4p c0x=2p
 .param fs={24e6/sqrt(1 + cm/(c0x + 10p))}
