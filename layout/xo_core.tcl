@@ -96,18 +96,19 @@ rect m2 0 $xo_y1 [expr {$x_end + 3.0}] $xo_y2
 tap_ring ptap psc -0.6 -0.6 [expr {$x_end + 0.6}] [expr {$w + 1.4}]
 via1 -0.94 [expr {$vss_y1 + 0.2}] -0.68 [expr {$vss_y2 - 0.2}]
 
-# Bias resistor: six 35 um segments of res_high_po in series, XI to XO
+# Bias resistor: six 8.75 um segments of res_high_po in series, XI to XO
+set rl 8.75
 box 20um -1um 20um -1um
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrb w 0.35 l 35 nx 6 guard 1
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 xrb w 0.35 l $rl nx 6 guard 1
 
 # The generated segments end in metal1 pads, 0.83 um apart
 proc pad {i end} {
-    global rx ry
+    global rx ry rl
     set x [expr {$rx + 0.615 + 0.83 * $i}]
     if {$end eq "bottom"} {
         return [list $x [expr {$ry + 0.595}] [expr {$x + 0.25}] [expr {$ry + 2.7}]]
     }
-    return [list $x [expr {$ry + 37.59}] [expr {$x + 0.25}] [expr {$ry + 39.695}]]
+    return [list $x [expr {$ry + $rl + 2.59}] [expr {$x + 0.25}] [expr {$ry + $rl + 4.695}]]
 }
 
 proc join_pads {i end} {
@@ -122,6 +123,7 @@ proc join_pads {i end} {
 
 set rx 20.0
 set ry -1.0
+set top [expr {$ry + $rl}]
 join_pads 0 bottom
 join_pads 1 top
 join_pads 2 bottom
@@ -131,26 +133,26 @@ join_pads 4 bottom
 # XI: gate bar up through metal2 to the first segment
 set bar_y [expr {$w + 0.25}]
 via1 15.5 [expr {$bar_y + 0.095}] 15.76 [expr {$bar_y + 0.355}]
-rect m2 15.45 [expr {$bar_y + 0.05}] 16.05 38.6
+rect m2 15.45 [expr {$bar_y + 0.05}] 16.05 [expr {$top + 4.6}]
 lassign [pad 0 top] x1 y1 x2 y2
-rect m1 [expr {$x1 - 0.06}] 37.5 [expr {$x2 + 0.06}] $y2
-via1 [expr {$x1 - 0.005}] 37.7 [expr {$x2 + 0.005}] 37.96
-rect m2 15.45 37.6 [expr {$x2 + 0.06}] 38.6
+rect m1 [expr {$x1 - 0.06}] [expr {$top + 3.5}] [expr {$x2 + 0.06}] $y2
+via1 [expr {$x1 - 0.005}] [expr {$top + 3.7}] [expr {$x2 + 0.005}] [expr {$top + 3.96}]
+rect m2 15.45 [expr {$top + 3.6}] [expr {$x2 + 0.06}] [expr {$top + 4.6}]
 
 # XO: drain rail under the resistor, up the right side to the last segment
 lassign [pad 5 top] x1 y1 x2 y2
 rect m2 [expr {$x_end + 3.0}] $xo_y1 27.0 $xo_y2
-rect m2 26.3 $xo_y1 27.0 38.6
-rect m1 [expr {$x1 - 0.06}] 37.5 [expr {$x2 + 0.06}] $y2
-via1 [expr {$x1 - 0.005}] 37.7 [expr {$x2 + 0.005}] 37.96
-rect m2 [expr {$x1 - 0.06}] 37.6 27.0 38.6
+rect m2 26.3 $xo_y1 27.0 [expr {$top + 4.6}]
+rect m1 [expr {$x1 - 0.06}] [expr {$top + 3.5}] [expr {$x2 + 0.06}] $y2
+via1 [expr {$x1 - 0.005}] [expr {$top + 3.7}] [expr {$x2 + 0.005}] [expr {$top + 3.96}]
+rect m2 [expr {$x1 - 0.06}] [expr {$top + 3.6}] 27.0 [expr {$top + 4.6}]
 
 # resistor ring to the device's body ring
 rect li [expr {$x_end + 0.64}] -0.97 20.05 -0.64
 
 # ports
-pin XI m2 15.45 20.0 16.05 21.0 1
-pin XO m2 26.3 20.0 27.0 21.0 2
+pin XI m2 15.45 9.0 16.05 10.0 1
+pin XO m2 26.3 9.0 27.0 10.0 2
 pin VSS m1 -0.95 2.0 -0.66 3.0 3
 
 select top cell
