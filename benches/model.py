@@ -12,15 +12,14 @@ from pathlib import Path
 import numpy as np
 
 from amp_loop import LoopError, read_wrdata, run_ngspice, write_deck
-from model_params import (add_deck_arguments, corner_esr, corner_params, decks_of, pulled_frequency, read_params,
-                          signoff_paths, write_params)
+from model_params import (add_deck_arguments, corner_esr, corner_params, decks_of, nodesets, pulled_frequency,
+                          read_params, signoff_paths, write_params)
 
 # The macro's impedance is taken on this grid, which holds every pulled frequency of 4 to 16 pF
 GRID_HZ = (23.9965e6, 24.0065e6, 11)
 CODES = 64
 MODEL_CYCLES = 2000
 MODEL_TIMEOUT_S = 300
-NODE_LINE = re.compile(r"^\s*([A-Za-z0-9_.:\[\]<>-]+)\s*=\s*(\S+)\s*$")
 
 
 def worst_error(model_hz, transistor_hz):
@@ -30,23 +29,6 @@ def worst_error(model_hz, transistor_hz):
     errors = [(m - t) / t * 1e6 for m, t in zip(model_hz, transistor_hz)]
     code = max(range(len(errors)), key=lambda k: abs(errors[k]))
     return errors[code], code, errors
-
-
-def nodesets(text):
-    """.nodeset lines from ngspice's 'print all' of an operating point, node voltages only."""
-    lines = []
-    for line in text.splitlines():
-        match = NODE_LINE.match(line)
-        if not match or "#" in match[1] or match[1].startswith("@"):
-            continue
-        try:
-            value = float(match[2])
-        except ValueError:
-            continue
-        lines.append(f".nodeset v({match[1]})={value!r}")
-    if len(lines) < 10:
-        raise LoopError(f"the operating point printed {len(lines)} node voltages")
-    return lines
 
 
 def bit_lines(code_variable):
@@ -65,10 +47,10 @@ def macro_impedances(workdir, header, netlist, template, top, vdet):
     # One operating point from scratch, then every code starts from its node voltages
     deck = workdir / "model_op.sp"
     write_deck(deck, template, header, netlist, parameters, extra=include + [
-        ".control", "set num_threads=1", "op",
+        ".control", "set num_threads=1", "set numdgt=10", "op", "print all > model_op.txt",
         "let regulated = v(xdut.reg) gt 0.5*v(vdd) and v(xdut.bypass) lt 0.5*v(vdd)",
         "if regulated = 0", "  echo \"error: the latch is not in its regulated state\"", "  quit 1", "end",
-        "print all > model_op.txt", ".endc"])
+        ".endc"])
     (workdir / "model_op.txt").unlink(missing_ok=True)
     run_ngspice(deck, workdir)
     held = nodesets((workdir / "model_op.txt").read_text())

@@ -5,6 +5,7 @@ import argparse
 import cmath
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -47,6 +48,9 @@ START_VPP = 1e-6
 CLK_MIN_VPP = 0.08
 
 BIT_COUNT = 6
+NODE_LINE = re.compile(r"^\s*([A-Za-z0-9_.:\[\]<>-]+)\s*=\s*(\S+)\s*$")
+LATCH_CHECK = ["let regulated = v(reg) gt 0.5*v(vdd) and v(bypass) lt 0.5*v(vdd)",
+               "if regulated = 0", "  echo \"error: the latch is not in its regulated state\"", "  quit 1", "end"]
 
 
 # Network
@@ -196,14 +200,17 @@ def solve_regulated_point(map_vdet, map_current, det_swings, det_vdet, rn_points
 
     def residual(amplitude):
         vdet = np.interp(amplitude, det_swings, det_vdet)
-        if not map_vdet[0] <= vdet <= map_vdet[-1]:
-            raise LoopError(f"detector level {vdet:.3f} V is outside the regulator map")
         current = math.exp(np.interp(vdet, map_vdet, np.log(map_current)))
         share = (math.log(current) - math.log(currents[0])) / (math.log(currents[1]) - math.log(currents[0]))
         rn = rn_at(low, amplitude) + share * (rn_at(high, amplitude) - rn_at(low, amplitude))
         return rn - esr, current, vdet
 
+    # swings whose detector level the map covers
     amplitudes = np.linspace(det_swings[0], det_swings[-1], 401)
+    levels = np.interp(amplitudes, det_swings, det_vdet)
+    amplitudes = amplitudes[(levels >= map_vdet[0]) & (levels <= map_vdet[-1])]
+    if amplitudes.size < 2:
+        raise LoopError("the regulator map holds none of the detector's levels")
     values = np.array([residual(a)[0] for a in amplitudes])
     crossing = np.nonzero((values[:-1] > 0) & (values[1:] <= 0))[0]
     if crossing.size != 1:
@@ -217,30 +224,82 @@ def solve_regulated_point(map_vdet, map_current, det_swings, det_vdet, rn_points
 
 # Runs
 
-def fixed_deck(workdir, header, netlist, template, name, vdet, icopy, control, regulated=True):
+def nodesets(text):
+    """.nodeset lines from ngspice's 'print all' of an operating point, node voltages only."""
+    lines = []
+    for line in text.splitlines():
+        match = NODE_LINE.match(line)
+        if not match or "#" in match[1] or match[1].startswith("@"):
+            continue
+        try:
+            value = float(match[2])
+        except ValueError:
+            continue
+        lines.append(f".nodeset v({match[1]})={value!r}")
+    if len(lines) < 10:
+        raise LoopError(f"the operating point printed {len(lines)} node voltages")
+    return lines
+
+
+def fixed_deck(workdir, header, netlist, template, name, vdet, icopy, control, held=None):
+    """A run of the fixed network. held: .nodeset lines of a regulated operating point, or None for a
+    start from scratch in whatever state the latch finds."""
     deck = workdir / f"{name}.sp"
-    lines = [".nodeset v(reg)={vdd} v(bypass)=0"] if regulated else []
+    lines = list(held) if held is not None else []
     lines += [".control", "set num_threads=1", "set numdgt=10", "set wr_singlescale", "set wr_vecnames"] + control + [".endc"]
     write_deck(deck, template, header, netlist, {"vdet_held": vdet, "icopy": icopy}, extra=lines)
     return run_ngspice(deck, workdir)
 
 
-def regulator_map(workdir, header, netlist, template):
+def regulated_nodes(workdir, header, netlist, template):
+    """.nodeset lines of the fixed network's regulated operating point, found once from scratch.
+
+    Every later operating point of the network starts from these voltages and takes a fraction of the
+    time, where a start from scratch steps gmin and the sources.
+    """
+    start = [".nodeset v(reg)={vdd} v(bypass)=0"]
+    (workdir / "model_nodes.txt").unlink(missing_ok=True)
+    fixed_deck(workdir, header, netlist, template, "model_nodes", VDET_MAP[len(VDET_MAP) // 2], 100e-6,
+               ["op", "print all > model_nodes.txt"] + LATCH_CHECK, start)
+    return nodesets((workdir / "model_nodes.txt").read_text())
+
+
+def regulator_map(workdir, header, netlist, template, held):
     """Core current against the held detector level, banks out (they carry no DC current)."""
     text = fixed_deck(workdir, header, netlist, template, "model_map", VDET_MAP[0], 100e-6, [
         f"foreach level {' '.join(repr(level) for level in VDET_MAP)}",
         "  alter vdet dc = $level",
         "  op",
         "  let icore = i(vsense)",
-        "  echo \"map $level $&icore\"",
+        "  let regulated = v(reg) gt 0.5*v(vdd) and v(bypass) lt 0.5*v(vdd)",
+        "  echo \"map $level $&icore $&regulated\"",
         "end",
-    ])
+    ], held)
     rows = [line.split()[1:] for line in text.splitlines() if line.startswith("map ")]
     if len(rows) != len(VDET_MAP):
         raise LoopError(f"the regulator map printed {len(rows)} of {len(VDET_MAP)} points")
-    vdet = np.array([float(row[0]) for row in rows])
-    current = np.array([float(row[1]) for row in rows])
-    return vdet, current
+    return latched_part(np.array([[float(word) for word in row] for row in rows]))
+
+
+def latched_part(rows):
+    """Detector levels and currents of the map's longest run of points in the regulated latch state.
+
+    At high detector levels (no swing) the operating point may find the latch in its start-up state,
+    which the regulated oscillator never visits.
+    """
+    regulated = rows[:, 2] > 0.5
+    best = (0, 0)
+    start = None
+    for index, flag in enumerate(list(regulated) + [False]):
+        if flag and start is None:
+            start = index
+        elif not flag and start is not None:
+            if index - start > best[1] - best[0]:
+                best = (start, index)
+            start = None
+    if best[1] - best[0] < 4:
+        raise LoopError(f"the latch holds its regulated state at only {best[1] - best[0]} map points")
+    return rows[best[0]:best[1], 0], rows[best[0]:best[1], 1]
 
 
 def detector_levels(workdir, header, netlist, template):
@@ -314,15 +373,13 @@ def read_complex_rows(path, names):
     return data[:, 0], [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(len(names))]
 
 
-def two_port_run(workdir, header, netlist, template, name, vdet, icopy, regulated=True):
+def two_port_run(workdir, header, netlist, template, name, vdet, icopy, held=None):
     """Admittance matrices at 24 MHz of the fixed network and of the core alone, and the pins' DC levels.
 
     At the regulated point the latch must be in its regulated state; the start-up point takes whatever
     state the operating point finds, as the negative resistance bench does.
     """
-    check = ["let regulated = v(reg) gt 0.5*v(vdd) and v(bypass) lt 0.5*v(vdd)",
-             "if regulated = 0", "  echo \"error: the latch is not in its regulated state\"", "  quit 1", "end"]
-    text = fixed_deck(workdir, header, netlist, template, name, vdet, icopy, ["op"] + (check if regulated else []) + [
+    text = fixed_deck(workdir, header, netlist, template, name, vdet, icopy, ["op"] + (LATCH_CHECK if held else []) + [
         "let xi_dc = v(xi)",
         "let xo_dc = v(xo)",
         "let icore = i(vsense)",
@@ -339,7 +396,7 @@ def two_port_run(workdir, header, netlist, template, name, vdet, icopy, regulate
         "ac lin 1 24e6 24e6",
         "let z12 = v(xi)", "let z22 = v(xo)", "let k12 = v(xic)", "let k22 = v(xoc)",
         f"wrdata {name}_xo.txt z12 z22 k12 k22",
-    ], regulated)
+    ], held)
     levels = [line.split()[1:] for line in text.splitlines() if line.startswith("dc_point ")]
     if len(levels) != 1:
         raise LoopError(f"{name}: no DC point printed")
@@ -375,13 +432,14 @@ def bank_rows(text, name="bank run"):
 
 def corner_params(workdir, header, netlist, decks, esr):
     """Every key of the parameter file, and the regulated point for the log."""
-    map_vdet, map_current = regulator_map(workdir, header, netlist, decks["fixed"])
+    held = regulated_nodes(workdir, header, netlist, decks["fixed"])
+    map_vdet, map_current = regulator_map(workdir, header, netlist, decks["fixed"], held)
     swings, outputs, vdet_idle = detector_levels(workdir, header, netlist, decks["det"])
     rn_points = forced_points(workdir, header, netlist, decks["rn"])
     amplitude, current, vdet = solve_regulated_point(map_vdet, map_current, swings, outputs, rn_points, esr)
 
     network, core, xi_dc, xo_dc, icore = two_port_run(workdir, header, netlist, decks["fixed"], "model_fixed",
-                                                      vdet, current)
+                                                      vdet, current, held)
     y1, y2, yb, gm = two_port_parts(network)
     core_y1, core_y2, core_yb, core_gm = two_port_parts(core)
     bank_xi, bits_xi = bank_admittances(workdir, header, netlist, decks["bank"], "model_bank_xi", xi_dc)
@@ -404,7 +462,7 @@ def corner_params(workdir, header, netlist, decks, esr):
 
     # Start-up: the fixed network with no swing, at the code whose load is nearest 10 pF
     start, _, _, _, istart = two_port_run(workdir, header, netlist, decks["fixed"], "model_start",
-                                          vdet_idle, current, regulated=False)
+                                          vdet_idle, current)
     s1, s2, sb, sgm = two_port_parts(start)
     startup = dict(params)
     startup.update({"c1_fixed_f": (s1 + bank_xi).imag / OMEGA, "c2_fixed_f": (s2 + bank_xo).imag / OMEGA,
