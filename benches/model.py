@@ -12,8 +12,8 @@ from pathlib import Path
 import numpy as np
 
 from amp_loop import LoopError, read_wrdata, run_ngspice, write_deck
-from model_params import (add_deck_arguments, corner_esr, corner_params, decks_of, nodesets, pulled_frequency,
-                          read_params, signoff_paths, write_params)
+from model_params import (add_deck_arguments, corner_esr, corner_params, decks_of, pulled_frequency, read_params,
+                          signoff_paths, write_params)
 
 # The macro's impedance is taken on this grid, which holds every pulled frequency of 4 to 16 pF
 GRID_HZ = (23.9965e6, 24.0065e6, 11)
@@ -44,17 +44,6 @@ def macro_impedances(workdir, header, netlist, template, top, vdet):
     parameters = {"vdet_held": vdet}
     include = [f".include {top}"]
 
-    # One operating point from scratch, then every code starts from its node voltages
-    deck = workdir / "model_op.sp"
-    write_deck(deck, template, header, netlist, parameters, extra=include + [
-        ".control", "set num_threads=1", "set numdgt=10", "op", "print all > model_op.txt",
-        "let regulated = v(xdut.reg) gt 0.5*v(vdd) and v(xdut.bypass) lt 0.5*v(vdd)",
-        "if regulated = 0", "  echo \"error: the latch is not in its regulated state\"", "  quit 1", "end",
-        ".endc"])
-    (workdir / "model_op.txt").unlink(missing_ok=True)
-    run_ngspice(deck, workdir)
-    held = nodesets((workdir / "model_op.txt").read_text())
-
     start, stop, points = GRID_HZ
     for stale in workdir.glob("model_z_*"):
         stale.unlink()
@@ -67,7 +56,7 @@ def macro_impedances(workdir, header, netlist, template, top, vdet):
     control += [f"  ac lin {points} {start!r} {stop!r}", "  let z = v(xi) - v(xo)", "  wrdata model_z_$code z",
                 "  let next = $code + 1", "  set code = $&next", "end", ".endc"]
     deck = workdir / "model_codes.sp"
-    write_deck(deck, template, header, netlist, parameters, extra=include + held + control)
+    write_deck(deck, template, header, netlist, parameters, extra=include + control)
     run_ngspice(deck, workdir)
 
     impedances = []

@@ -1,8 +1,7 @@
 Aarxo macro at a held detector level: impedance between XI and XO near 24 MHz at every code
 
-* model.py adds the .param line, the top level's .include, the operating
-* point's .nodeset lines and the control section. The crystal's C0 and motional
-* arm are added by model.py.
+* model.py adds the .param line, the top level's .include and the control
+* section, and adds the crystal's C0 and motional arm to what it reads.
 
 vsup VDD 0 {vdd}
 

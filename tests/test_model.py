@@ -211,11 +211,11 @@ def test_model_log_needs_every_code():
 
 def test_nodesets_take_node_voltages_only():
     text = "xdut.xi = 5.9e-01\nvsup#branch = -1e-3\nxdut.reg = 1.8\n" + "".join(f"n{k} = {k}e-1\n" for k in range(10))
-    lines = model.nodesets(text)
+    lines = model_params.nodesets(text)
     assert ".nodeset v(xdut.xi)=0.59" in lines
     assert not any("branch" in line for line in lines)
     with pytest.raises(LoopError):
-        model.nodesets("Error: no such vector\n")
+        model_params.nodesets("Error: no such vector\n")
 
 
 def test_transistor_frequency_from_a_plain_load():
