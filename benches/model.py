@@ -49,8 +49,6 @@ def macro_impedances(workdir, header, netlist, template, top, vdet):
         stale.unlink()
     control = [".control", "set num_threads=1", "set numdgt=10", "set wr_singlescale", "set wr_vecnames", "op",
                "let vsup = v(vdd)", "set vsup = $&vsup",
-               "let regulated = v(xdut.reg) gt 0.5*v(vdd) and v(xdut.bypass) lt 0.5*v(vdd)",
-               "if regulated = 0", "  echo \"error: the latch is not in its regulated state\"", "  quit 1", "end",
                "set code = 0", f"while $code < {CODES}"]
     control += ["  " + line for line in bit_lines("code")]
     control += [f"  ac lin {points} {start!r} {stop!r}", "  let z = v(xi) - v(xo)", "  wrdata model_z_$code z",

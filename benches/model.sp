@@ -33,9 +33,12 @@ xclk2 CLK 0 0 VDD VDD clkn2 sky130_fd_sc_hd__inv_2
 xclk3 CLK 0 0 VDD VDD clkn3 sky130_fd_sc_hd__inv_2
 cclk CLK 0 20f
 
-* Amplitude loop opened at the detector output, latch in its regulated state
+* Amplitude loop opened at the detector output, and the latch held in its
+* regulated state by sources on its output inverters, which at ff_hot the
+* operating point does not find by itself
 vdet xdut.vdet 0 dc {vdet_held}
-.nodeset v(xdut.reg)={vdd} v(xdut.bypass)=0
+vreg xdut.reg 0 {vdd}
+vbyp xdut.bypass 0 0
 
 * 1 A test current into XI, out of XO
 iac XO XI dc 0 ac 1

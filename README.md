@@ -11,8 +11,10 @@ each pin sets the load, and a self-biased squarer drives the clock buffer.
 
 The core and the mirror are drawn in Magic; every other block is a transistor
 schematic, simulated in ngspice with junction areas and estimated wire loads.
-The real-number model, the trim logic and the phase-noise estimate are still
-to come (`signoff/pending` lists them with every other open item).
+The real-number model of frequency, amplitude and start-up is
+`model/xo_model.sv` (`doc/model.md`). The trim logic and the phase-noise
+estimate are still to come (`signoff/pending` lists them with every other open
+item).
 
 ## Block diagram
 
