@@ -225,3 +225,44 @@ def test_transistor_frequency_from_a_plain_load():
     found = model.transistor_frequencies(grid, impedances, params)
     assert abs(found[1] / 24e6 - 1) < 1e-8
     assert found[0] > found[1] > found[2]
+
+
+# Parsing of the runs' output
+
+def test_bank_rows_known_answer_and_failures():
+    rows = "".join(f"bank {case} {1e-6 * case} {4.3e-5 * (2 ** case - 1) + 3e-5}\n" for case in range(7))
+    base, bits = model_params.bank_rows("Note: noise\n" + rows)
+    assert abs(base - 3e-5j) < 1e-12
+    # bit k alone is case k + 1, so it adds 2^(k+1) - 1 steps of 43 uS over code 0
+    assert abs(bits[0] - (1e-6 + 4.3e-5j)) < 1e-12
+    assert abs(bits[5] - (6e-6 + 4.3e-5 * 63j)) < 1e-10
+    with pytest.raises(LoopError):
+        model_params.bank_rows(rows.replace("bank 3 ", "bank 9 "))
+    with pytest.raises(LoopError):
+        model_params.bank_rows(rows.replace("bank 2 2e-06", "bank 2 two"))
+
+
+def test_complex_rows_need_their_header(tmp_path):
+    path = tmp_path / "rows.txt"
+    path.write_text("frequency z11 z11 z21 z21\n2.4e7 1.0 -2.0 3.0 -4.0\n")
+    frequency, (z11, z21) = model_params.read_complex_rows(path, ["z11", "z21"])
+    assert frequency[0] == 2.4e7 and z11[0] == 1 - 2j and z21[0] == 3 - 4j
+    path.write_text("frequency z11 z21\n2.4e7 1.0 -2.0\n")
+    with pytest.raises(LoopError):
+        model_params.read_complex_rows(path, ["z11", "z21"])
+    path.write_text("frequency z11 z11 z21 z21\n2.4e7 1.0 nan 3.0 -4.0\n")
+    with pytest.raises(LoopError):
+        model_params.read_complex_rows(path, ["z11", "z21"])
+    with pytest.raises(LoopError):
+        model_params.read_complex_rows(tmp_path / "none.txt", ["z11"])
+
+
+def test_corner_esr_must_be_a_positive_number(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_ESR", raising=False)
+    with pytest.raises(LoopError):
+        model_params.corner_esr()
+    assert model_params.corner_esr("80") == 80.0
+    with pytest.raises(LoopError):
+        model_params.corner_esr("eighty")
+    with pytest.raises(LoopError):
+        model_params.corner_esr("-20")
