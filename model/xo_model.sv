@@ -204,9 +204,10 @@ module xo_model (
   // Read and solve
   real offset_ppm;
   string params_path;
-  bit params_ready = 1'b0;
+  bit params_ready;
 
   initial begin
+    params_ready = 1'b0;
     #0;
     if (!$value$plusargs("params=%s", params_path)) $fatal(1, "xo_model: no +params=FILE");
     if (!$value$plusargs("offset_ppm=%g", offset_ppm)) offset_ppm = 0.0;
@@ -247,9 +248,10 @@ module xo_model (
     if (params_ready) freq_hz = $isunknown(code) ? 0.0 : freq_table[code];
 
   // Start-up and clock
-  int unsigned generation = 0;
+  int unsigned generation;
 
-  always @(negedge enable) generation++;
+  initial generation = 0;
+  always @(negedge enable) generation <= generation + 1;
 
   initial begin : oscillation
     int unsigned run;
