@@ -65,11 +65,11 @@ The file holds one `name value` pair a line in SI units. `#` starts a comment.
 | cm_f, c0_f | motional and shunt capacitance | 4 fF, 2 pF |
 | rm_ohm | motional resistance, the corner's ESR | 80 |
 | c1_fixed_f, c2_fixed_f | capacitance of XI and of XO to ground at code 0: core, banks, pin loads, detector, mirror, squarer, wire | 13.92 pF, 11.18 pF |
-| g1_fixed_s, g2_fixed_s | conductance of XI and of XO to ground at code 0, the core's output conductance left out | -33.7 uS, 25.3 uS |
+| g1_fixed_s, g2_fixed_s | conductance of XI and of XO to ground at code 0, the core's output conductance left out | -33.7 uS, 25.1 uS |
 | c1_bit0_f .. c1_bit5_f | capacitance that bit k adds at XI | 0.2855 pF .. 9.371 pF |
 | c2_bit0_f .. c2_bit5_f | the same at XO | 0.2855 pF .. 9.371 pF |
 | g1_bit0_s .. g1_bit5_s, g2_bit0_s .. g2_bit5_s | conductance that bit k adds at XI and at XO | -1.06 uS .. 10.8 uS |
-| gm_s | magnitude of Gm | 3.69 mS |
+| gm_s | magnitude of Gm | 3.68 mS |
 | gm_delay_s | phase of Gm as a delay, negative for a lead | -0.44 ns |
 | go_s | the core's output conductance | 64.5 uS |
 | c12_f, g12_s | the bridge from XI to XO | 62.5 fF, 4.64 uS |
@@ -131,18 +131,27 @@ bank's code bus at the top level, which such a comparison must catch.
 
 ## Results
 
-`signoff sim signoff/aarxo.toml model --corner CORNER --samples 0` at each corner (drawn core and mirror,
-other blocks schematic). CPU is the whole bench at that corner on one thread.
+`signoff sim signoff/aarxo.toml model --corner tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0 -j 2` (drawn
+core and mirror, other blocks schematic). Time is each corner's bench from start to end on one thread, two
+corners at a time; the five took 8 min 13 s of CPU together.
 
-| Corner | freq_error_ppm | Worst code | amplitude_vpp | Core current, uA | CPU |
-|---|---|---|---|---|---|
-| tt | 0.243 | 0 | 0.679 | 183.9 | 2 min 45 s |
-| ss_hot | 0.219 | | 0.712 | 282.3 | 2 min 15 s |
-| ff_cold | 0.067 | | 0.632 | 138.3 | 5 min 48 s |
+| Corner | freq_error_ppm | Worst code | amplitude_vpp | Core current, uA | rneg_ohm | Time |
+|---|---|---|---|---|---|---|
+| tt | 0.066 | 31 | 0.679 | 183.8 | 722 | 99 s |
+| ss_cold | 0.057 | 31 | 0.655 | 210.8 | 864 | 112 s |
+| ss_hot | 0.066 | 31 | 0.712 | 282.3 | 624 | 90 s |
+| ff_cold | 0.067 | 31 | 0.632 | 138.3 | 812 | 110 s |
+| ff_hot | 0.068 | 31 | 0.736 | 183.0 | 592 | 91 s |
 
-Most of the time goes to the macro's operating points. At tt each code's `.ac` finds its operating point
-directly in about 0.3 s. At ff_cold every one of them fails its first Newton iteration and steps gmin,
-about 4 s a code, and a `.nodeset` from the first operating point does not help, because `.ac` starts its
-own operating point afresh. The forced runs take about a minute at each corner and the detector run about
-20 s. The tests in `tests/test_model.py` run the model in Icarus on `tests/cases/model_params.txt` and
-check code 37 within 0.1 ppm of the network equation solved by hand.
+The error is largest at code 31, where five bits are on and B5 off, and it grows with the number of bits
+on. We have not traced it. A likely cause is the banks' sharing of one plate-bias divider (MID droops as bits
+turn on), which the single-bit runs do not see. At tt the pulled frequency runs from 24.003119 MHz at code 0 to
+23.998868 MHz at code 63.
+
+The four forced runs take about a minute at each corner, the detector run about 20 s and the 64 codes of
+the macro 20 to 40 s. Each code's `.ac` finds its own operating point directly, in about 0.35 s. Before
+the latch was held by sources, the operating point stepped gmin at every code at ff_cold (about 4 s a
+code, 5 min 48 s for the bench) and at ss_cold, and a `.nodeset` from a first operating point did not
+help, because `.ac` starts its operating point afresh. The tests in `tests/test_model.py` run the model
+in Icarus on `tests/cases/model_params.txt` and check code 37 within 0.1 ppm of the network equation
+solved by hand.
