@@ -149,7 +149,9 @@ turn on), which the single-bit runs do not see. At tt the pulled frequency runs 
 23.998868 MHz at code 63.
 
 The four forced runs take about a minute at each corner, the detector run about 20 s and the 64 codes of
-the macro 20 to 40 s. Each code's `.ac` finds its own operating point directly, in about 0.35 s. Before
+the macro 20 to 40 s. Each code's `.ac` finds its own operating point directly, in about 0.35 s. The latch
+is what makes the macro's operating point slow: at tt one `.op` takes 0.2 s with the latch held and 2.3 s
+without, where the first Newton iteration fails and gmin and then the sources are stepped. Before
 the latch was held by sources, the operating point stepped gmin at every code at ff_cold (about 4 s a
 code, 5 min 48 s for the bench) and at ss_cold, and a `.nodeset` from a first operating point did not
 help, because `.ac` starts its operating point afresh. The tests in `tests/test_model.py` run the model
