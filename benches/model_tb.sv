@@ -17,7 +17,7 @@ module model_tb;
     #1 enable = 1'b1;
     @(posedge clk);
     for (int c = 0; c < 64; c++) begin
-      code = c;
+      code = 6'(c);
 
       // the new code holds from the second edge on
       repeat (2) @(posedge clk);
