@@ -24,10 +24,10 @@ xrb9 nb8 nb9 VSS sky130_fd_pr__res_high_po w=0.35 l=1200
 xrb10 nb9 nb10 VSS sky130_fd_pr__res_high_po w=0.35 l=1200
 xrb11 nb10 dg VSS sky130_fd_pr__res_high_po w=0.35 l=1200
 * power-up bypass of the 400 us network, 22 kOhm and transmission gates
-* It stays closed for about 25 us after REG rises, so that dg follows XI's DC
-* level, which falls by up to 0.3 V over the first 15 us of regulation as the
-* core turns class C. Opened with REG, dg kept that step for the network's
-* 400 us and the loop regulated at half the swing.
+* It stays closed for about 8 us after REG rises, while XI's DC level falls
+* as the core turns class C, and holds dg at VBD meanwhile. Opened with REG,
+* dg kept that step for the network's 400 us and the loop regulated at half
+* the swing. XI's DC level settles through the core's 50 kOhm in a few us.
 * A gate on both ends, so that the open path hangs no resistor on dg: the
 * 22 kOhm alone, through the capacitor, would add 3 nV/rtHz there. The 20 pF
 * on nbb keeps the swing on dg out of VBD, whose dip had moved VSET by 35 mV.
@@ -40,17 +40,25 @@ xcbb3 VSS nbb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=15 ad=8.7 as=8.7 pd=60.
 xcbb4 VSS nbb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xcbb5 VSS nbb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xcbb6 VSS nbb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=15 ad=8.7 as=8.7 pd=60.58 ps=60.58
-xbdp2 nbb hold VBD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xbdn2 nbb track VBD VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* REG delayed by 8 MOhm into about 12 pF, then squared up
+xbdp2 nbb hold vbb VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbdn2 nbb track vbb VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bypass return, a follower copy of VBD
+* While the bypass is closed, XI's DC level falls as the core turns class C,
+* and its 30 pF pushes up to about 1 uA through the bypass. Returned into VBD
+* itself, that held VBD and the set-point replica 35 to 50 mV low until the
+* release, and VSET then sat that far from the replica. The follower takes
+* the current instead. It stays on, because an idle follower would leave
+* vbb to leakage and the macro's operating point to chance.
+xbfa oa VBD ot VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbfb vbb vbb ot VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xbfc oa oa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xbfd vbb oa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 5 uA tail
+xbfs ot NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* REG delayed by 2.4 MOhm into about 12 pF, then squared up
 xrd1 REG rd1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 xrd2 rd1 rd2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrd3 rd2 rd3 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrd4 rd3 rd4 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrd5 rd4 rd5 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrd6 rd5 rd6 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrd7 rd6 rd7 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
-xrd8 rd7 rdly VSS sky130_fd_pr__res_high_po w=0.35 l=1000
+xrd3 rd2 rdly VSS sky130_fd_pr__res_high_po w=0.35 l=500
 xcd1 VSS rdly VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcd2 VSS rdly VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcd3 VSS rdly VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -244,9 +252,13 @@ xck9 VSET pk sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xck10 VSET pk sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xck11 VSET pk sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xck12 VSET pk sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-* start-up bypass, a transmission gate released with dg's, about 25 us after
+* start-up bypass, a transmission gate released with dg's, about 8 us after
 * REG rises. Released with REG, VSET kept the rise of pk that follows while
 * the swing and XI's DC level settle, and the loop regulated at 0.44 Vpp.
+* Released together, the step that the release puts on dg (the bypass's load
+* goes, and XI's DC level moves) reaches VDET and, through pk, VSET alike,
+* so the swing holds. VSET then sits a few mV from vsr and comes back
+* through its filter over about a millisecond.
 xsw VSET hold vsr VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xswn VSET track vsr VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 

@@ -231,13 +231,33 @@ settled too slowly. It is 230 kOhm and 10 pF.
 amplitude step that REG itself causes, and froze 5 to 7 mV off. It is
 released with the gate-bias bypass now.
 
-**Detector released after the osc window** (open). The detector's gate-bias
-and VSET bypasses open about 25 us after REG, so at the end of the 25 us osc
-window they are still closed and VSET is tied to the replica. A 60 us run at
-tt, 1.62 V, ESR 80 Ohm (the osc deck with its window moved, outside CI) gave
-0.610 Vpp at 23 us and 0.609 Vpp at 58 us, but after the release the
-replica's output sat 47 mV above VSET, which then relaxes through the 1.2 ms
-filter and moves the set point. The `detector_released` row on osc shows it.
+**Detector released after the osc window.** The detector's gate-bias and
+VSET bypasses opened about 25 us after REG, so at the end of the 25 us osc
+window they were still closed and VSET was tied to the replica. A 60 us run
+at tt (the osc deck with its window moved, outside CI) showed why an earlier
+release did not simply work: while the bypass was closed, XI's DC level kept
+falling as the core turned class C (0.73 V to 0.47 V over 30 us, through the
+core's 200 kOhm bias resistor), and its 30 pF pushed that slide through the
+bypass into VBD, which sat 35 to 58 mV low and took the set-point replica
+with it. After the release VSET sat 46 mV from the replica. Four attempts,
+each a 60 us run at tt and then the osc bench at the five corners:
+
+| Attempt | Change | VSET less replica at the end of the window |
+|---|---|---|
+| 1 | release 9 us after REG, bypass returned into a follower copy of VBD (5 uA), core 200 kOhm | 33 mV at tt; VBD now steady, but XI's DC slide continued after the release |
+| 2 | as 1, core bias resistor 50 kOhm, so XI's DC level settles before the release | 1.3 to 20 mV over the corners and both ESRs, amplitude unchanged by the release |
+| 3 | as 2, bypass resistor 220 kOhm instead of 22 kOhm, to take its load off XI | dg held 90 mV below VBD by the slide current, 0.46 Vpp at tt; dropped |
+| 4 | as 2, release 8 us after REG, for margin at ss_hot | 4.7 to 11 mV at ESR 80 Ohm over the five corners (osc bench, schematic) |
+
+What remains is a step at the release itself: the bypass's 22 kOhm loads the
+swing through the 30 pF (by a hand estimate, about a quarter of the
+crystal's own loss at 0.6 Vpp), so removing it moves XI's DC level and the swing on dg. The step
+reaches VDET and, through pk, VSET alike, so the swing at tt read 0.619 Vpp
+just before the release and 0.619 Vpp 40 us after it. VSET then departs from
+the replica by that step and returns through its 1.2 ms filter, while dg
+returns to VBD through 400 us. The `settled_vset` row reads that departure
+and stays listed as unmet. The release step's effect on the swing over the
+following millisecond was estimated (under a fifth of the step), not run.
 
 **Slow ramps set REG early.** The osc deck with a 100 us supply ramp and a
 125 us window at ff_hot (outside CI) set REG at 44 us with VDD near 0.87 V,
