@@ -33,7 +33,7 @@ cwxo XO 0 30f
 c0 XI XO 2p
 
 * XI's DC level falls by up to 0.3 V as the core turns class C, through the
-* 200 kOhm bias resistor, which took more than 10 us at ss_hot. A bench switch
+* bias resistor, which took more than 10 us at ss_hot at 200 kOhm. A bench switch
 * of 5 kOhm across that resistor brings it there in the first 3 us and then
 * opens, before the measurement window; no DC current flows in it at rest.
 sfast XI XO fast 0 fastswitch

@@ -3,10 +3,6 @@ Aarxo macro at a held detector level: impedance between XI and XO near 24 MHz at
 * model.py adds the .param line, the top level's .include and the control
 * section, and adds the crystal's C0 and motional arm to what it reads.
 
-* Source stepping alone finds this circuit's operating point. Gmin stepping
-* fails first at most corners and takes about ten times as long.
-.option gminsteps=0
-
 vsup VDD 0 {vdd}
 
 * Reference current with its source impedance

@@ -3,10 +3,6 @@ Aarxo load bank on one pin, admittance at 24 MHz at code 0 and with each bit alo
 * model_params.py adds the .param line with the pin's DC level and reads the
 * printed rows, one a case: code 0, then B0 to B5 alone.
 
-* Source stepping alone finds this circuit's operating point. Gmin stepping
-* fails first at most corners and takes about ten times as long.
-.option gminsteps=0
-
 vdd VDD 0 {vdd}
 vpin PIN 0 dc {pin_level} ac 1
 vb0 B0 0 0

@@ -6,10 +6,6 @@ Aarxo without its load banks: the fixed network between XI and XO at a held dete
 * source at the mirror output. The amplitude loop is opened at the detector
 * output, as in the bank bench.
 
-* Source stepping alone finds this circuit's operating point. Gmin stepping
-* fails first at most corners and takes about ten times as long.
-.option gminsteps=0
-
 vdd VDD 0 {vdd}
 
 * Reference current with its source impedance

@@ -66,7 +66,7 @@ the mirror extracted from their layouts.
    * - R7
      - major
      - A 1 MOhm bias resistor delays start-up at ss_cold.
-     - 200 kOhm.
+     - 200 kOhm, and 50 kOhm since R17.
      - ``startup`` at ss_cold
      - fixed
    * - R8
@@ -169,28 +169,32 @@ the mirror extracted from their layouts.
      - critical
      - REG followed VDD by leakage on supply ramps of 55 us or more at ff_hot,
        so both bypasses opened with no swing.
-     - A power-on reset (a supply-level detector and a hold-off from IREF)
-       holds the latch, whose rest state is REG low, until the supply and
-       the bias are up.
+     - A power-on reset (a supply-level detector at half of VDD and a
+       hold-off from IREF) holds the latch, whose rest state is REG low,
+       until the supply and the bias are up, and the latch sets only when
+       the VSET side carries half of the tail, which it never does with no swing.
      - ``power_up_reg``: REG after 10 us, 100 us and 1 ms ramps with IREF
        ramped along, no crystal, every corner; one osc run with a 100 us ramp
        at ff_hot outside CI
-     - open, listed: met with no crystal at the five corners, but the osc run
-       with a 100 us ramp at ff_hot sets REG near 0.87 V, and at 125 C with a
-       1.62 V supply (``make crossings``) REG sets with no crystal
+     - fixed for the latch: ``power_up_reg`` met at the five corners and at
+       the eight crossings with no crystal. Open, listed (``r16:slow_ramp``):
+       the osc run with a 100 us ramp at ff_hot sets REG at 1.15 V, and the
+       NB filter then lags the rest of the IREF ramp (54 mV at 125 us)
    * - R17
      - critical
      - The NB bypass was 470 kOhm at ss_cold, and REG froze VSET before NB
        had settled, so the amplitude drifted 19% after the osc window.
      - Transmission-gate bypasses in ``bias_ref`` and the detector, a kick
        that charges NB at power-up, IREF ramped with VDD in every bench that
-       ramps VDD. The detector's gate-bias and VSET bypasses open about
-       25 us after REG.
+       ramps VDD. The detector's gate-bias bypass returns into a follower
+       copy of VBD, the core's bias resistor is 50 kOhm so that XI's DC
+       level settles first, and both detector bypasses open 8 us after REG.
      - ``settled_nb``, ``settled_vset`` and ``detector_released`` on osc at
        every corner
-     - open, listed: ``settled_nb`` and ``settled_vset`` met, but
-       ``detector_released`` fails at every corner, so the osc figures are
-       taken before the detector's bypasses open
+     - open, listed: ``detector_released`` and ``settled_nb`` met at every
+       corner, ``settled_vset`` not: the release steps dg, and VSET follows
+       the step through pk by design and sits 4.7 to 11 mV from the replica
+       at the end of the window
    * - R18
      - major
      - The IREF pin sat near 1.4 V (1.5 V at ss_cold) on a 1.62 V supply, so

@@ -12,9 +12,10 @@ each pin sets the load, and a self-biased squarer drives the clock buffer.
 The core and the mirror are drawn in Magic; every other block is a transistor
 schematic, simulated in ngspice with junction areas and estimated wire loads.
 The real-number model of frequency, amplitude and start-up is
-`model/xo_model.sv` (`doc/model.md`). The trim logic and the phase-noise
-estimate are still to come (`signoff/pending` lists them with every other open
-item).
+`model/xo_model.sv` (`doc/model.md`), and the production trim logic is
+`rtl/xo_trim.sv` (`doc/trim_logic.md`), taken through the kit's stock
+OpenROAD flow on sky130hd by `benches/trim_flow.py`. The datasheet is
+`doc/datasheet.md`. `signoff/pending` lists every open item.
 
 ## Block diagram
 
@@ -27,7 +28,7 @@ item).
     |                                            | REG and BYPASS latch
     +--0.2 pF--> [squarer] --> clkbuf_4 --> CLK  +--> bias_ref, amp_detector
 
-   XI --[xo_core: NMOS gate | 200 kOhm | drain]-- XO
+   XI --[xo_core: NMOS gate | 50 kOhm | drain]-- XO
    XI --[load_bank B0..B5][pin_load]            XO --[load_bank B0..B5][pin_load]
 ```
 
@@ -35,7 +36,7 @@ item).
 |---|---|---|
 | `bias_ref` | `cells/bias_ref.spice` | IREF diode on the pin, NB line with a 2.5 kHz filter and a transmission-gate start-up bypass, VBD from a mirrored branch |
 | `fvf_mirror` | `cells/fvf_mirror.spice`, `layout/fvf_mirror.tcl` | PMOS FVF mirror 1:5, super-transistor input loop, super-cascode output whose booster holds the output device's VSD at the input's; drawn common-centroid |
-| `xo_core` | `cells/xo_core.spice`, `layout/xo_core.tcl` | NMOS common-source core, W=240 L=0.25, and its 200 kOhm bias resistor; drawn |
+| `xo_core` | `cells/xo_core.spice`, `layout/xo_core.tcl` | NMOS common-source core, W=240 L=0.25, and its 50 kOhm bias resistor; drawn |
 | `amp_detector` | `cells/amp_detector.spice` | 30 pF coupling, negative-peak follower into VDET, positive peak AC-coupled into VSET, and the replica that sets VSET's DC level |
 | `amp_regulator` | `cells/amp_regulator.spice` | cascoded NMOS pair steering a 180 uA tail into IIN, 5 uA floor, power-on reset and the REG latch |
 | `load_bank` | `cells/load_bank.spice` | binary MIM bank, separate unit instances, off plates held at VDD/2 |
@@ -120,7 +121,9 @@ Python 3 and `signoff`:
 both crystal ESRs. `make test` runs `python3 -m pytest tests` and then
 `signoff run` on each configuration in `signoff/`. Each command installs what
 it uses and is missing: ngspice from Debian, NumPy (and pytest for `make
-test`) from PyPI. `.ci/run` installs make, prints `signoff/pending`, runs
+test`) from PyPI, and Verilator and Icarus from Debian for the logic's
+benches. The flow's bench needs the OpenROAD flow scripts under `FLOW_HOME`.
+`.ci/run` installs make, prints `signoff/pending`, runs
 `make test`, and fails when a sign-off ends in `SIGNOFF FAIL` or `SIGNOFF
 ERROR`. `make crossings` runs each block's bench at eight corners outside the
 five and writes `doc/crossings.md`; CI does not run it.
@@ -133,5 +136,7 @@ is on the pending list, which is not a sign-off.
 The planted faults are patches under `tests/faults/` that the sign-off applies
 to a copy: the core given a tenth of its fingers (fails
 `negative_resistance`), the booster loop's compensation left out (fails
-`mirror_stability`), and a missing via on the core's gate (fails LVS in
+`mirror_stability`), the XO bank's code bus reversed at the top level (fails
+`model_agreement`), the trim's nearest-neighbour step comparing the wrong way
+(fails `logic_bench`), and a missing via on the core's gate (fails LVS in
 `signoff/xo_core.toml`).

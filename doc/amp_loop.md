@@ -28,7 +28,7 @@ real), so one set of block runs gives both margins.
 The second term is XI's DC level. The detector is AC-coupled with a 400 Hz corner, so VDET follows XI's DC
 level as well as its swing, and so does VSET through the positive peak. H_dc is what is left of it in
 VDET - VSET. That level moves with the core current (G_I) and with the
-swing (G_A), because the core runs class C and its gate settles through the 200 kOhm bias resistor. The
+swing (G_A), because the core runs class C and its gate settles through the 50 kOhm bias resistor. The
 envelope model alone misses this path, and the set-point step below shows that it matters.
 
 The three runs are:
@@ -38,8 +38,8 @@ The three runs are:
    motional arm. The mirror's input is fed with I/5, so the core sees the mirror's own output impedance.
    Three core currents (40, 120 and 360 uA) each get two runs, with drives for about 0.5 and 0.85 Vpp on
    XI. R_n is the real part of the fundamental of V(XI, XO) over the drive current, in the last 24 cycles
-   of an 8 us run. XI's DC level falls by up to 0.3 V as the core turns class C, through the 200 kOhm bias
-   resistor, which took more than 10 us at ss_hot. A 5 kOhm bench switch across that resistor brings it
+   of an 8 us run. XI's DC level falls by up to 0.3 V as the core turns class C, through the bias
+   resistor, which took more than 10 us at ss_hot when it was 200 kOhm. A 5 kOhm bench switch across it brings it
    there in the first 3 us and then opens. No DC current flows in it at rest, so it moves no operating
    point. The point counts only if R_n moved by less than 1 Ohm (or 2%) and the swing by less than 0.5%
    over the 24 cycles before.

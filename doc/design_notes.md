@@ -285,7 +285,11 @@ iterations and source stepping; LVT devices halved that. Gmin stepping then
 failed at tt, ss_cold and ff_cold before source stepping found the point,
 about 2.6 s an operating point at tt. The macro's decks now skip gmin
 stepping (`.option gminsteps=0`), which found the same points within 20 uV
-in 0.2 to 0.6 s, and the bank bench fell from 765 s to 205 s at tt.
+in 0.2 to 0.6 s, and the bank bench fell from 765 s to 205 s at tt. The
+model's decks keep gmin stepping: with source stepping alone the model missed
+the transistors by 1.45 ppm at tt against 0.07 ppm, so some of its runs found
+another operating point (the squarer's Schmitt trigger is bistable with no
+swing, which is the likely one; not traced further).
 
 ## Layout
 

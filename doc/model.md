@@ -22,7 +22,7 @@ offset by `+offset_ppm=X` (default 0). The model compiles in Icarus (`iverilog -
 ## Equations
 
 The crystal pins see a Pierce network. Each pin has an admittance to ground, Y1 at XI and Y2 at XO. A
-bridge Yb joins XI to XO (the 200 kOhm bias resistor and the gate-drain capacitance), and the core pulls
+bridge Yb joins XI to XO (the 50 kOhm bias resistor and the gate-drain capacitance), and the core pulls
 a current Gm V(XI) out of XO. For a code with bits b_k,
 
     Y1 = g1_fixed + sum b_k g1_bitk + j w (c1_fixed + sum b_k c1_bitk)
