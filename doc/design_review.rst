@@ -178,8 +178,9 @@ the mirror extracted from their layouts.
        at ff_hot outside CI
      - fixed for the latch: ``power_up_reg`` met at the five corners and at
        the eight crossings with no crystal. Open, listed (``r16:slow_ramp``):
-       the osc run with a 100 us ramp at ff_hot sets REG at 1.15 V, and the
-       NB filter then lags the rest of the IREF ramp (54 mV at 125 us)
+       the osc run with a 100 us ramp at ff_hot sets REG at 1.23 V, and the
+       NB filter then lags the rest of the IREF ramp (53 mV at 125 us, XI at
+       0.492 Vpp)
    * - R17
      - critical
      - The NB bypass was 470 kOhm at ss_cold, and REG froze VSET before NB

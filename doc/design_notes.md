@@ -273,6 +273,16 @@ no swing. `power_up` then read REG under 0.4 mV on every ramp at the five
 corners and at the eight crossings, and the osc amplitudes at ESR 80 Ohm
 moved by less than 1 mV.
 
+**Slow ramps still leave the bias behind** (open). With that reset, the osc
+deck with a 100 us ramp at ff_hot (outside CI, with the detector and core
+changes of R17) set REG at 62 us, with VDD at 1.23 V and IREF at 6.2 uA.
+REG is right there, since the crystal does swing, but BYPASS follows it and
+the NB filter then lags the rest of the IREF ramp: at 125 us NB was 53 mV
+from the diode, VSET 67 mV from the replica, and XI at 0.492 Vpp. No supply
+level below 1.62 V at every corner marks the end of a ramped IREF, so the
+filters need a release that waits for the bias itself (a comparator of NB
+against the diode, for example). Not built.
+
 **Latch state lost in the supply sweep** (`mirror_supply`, ss_cold). One
 continuous DC sweep found the latch's other state at 1.98 V and read 3.3%.
 The bench now takes each supply step as an operating point of its own from
