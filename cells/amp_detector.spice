@@ -53,8 +53,10 @@ xbfa oa VBD ot VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 
 xbfb vbb vbb ot VSS sky130_fd_pr__nfet_01v8_lvt w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xbfc oa oa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbfd vbb oa VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 5 uA tail
+* 5 uA tail, and 20 uA more until the release
 xbfs ot NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbfe ot track obs VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbfk obs NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * REG delayed by 2.4 MOhm into about 12 pF, then squared up
 xrd1 REG rd1 VSS sky130_fd_pr__res_high_po w=0.35 l=1000
 xrd2 rd1 rd2 VSS sky130_fd_pr__res_high_po w=0.35 l=1000

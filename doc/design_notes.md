@@ -249,6 +249,12 @@ each a 60 us run at tt and then the osc bench at the five corners:
 | 3 | as 2, bypass resistor 220 kOhm instead of 22 kOhm, to take its load off XI | dg held 90 mV below VBD by the slide current, 0.46 Vpp at tt; dropped |
 | 4 | as 2, release 8 us after REG, for margin at ss_hot | 4.7 to 11 mV at ESR 80 Ohm over the five corners (osc bench, schematic) |
 
+**Bypass return slow at power-up** (`power_up`, fs_hot in `make crossings`).
+With a 5 uA tail the follower slewed its 50 pF load at 0.1 V/us, so on the
+10 us ramp dg came up late, VDET trailed VSET and REG set with no crystal.
+The follower gets 20 uA more until the release: REG then stayed under
+0.2 mV there.
+
 What remains is a step at the release itself: the bypass's 22 kOhm loads the
 swing through the 30 pF (by a hand estimate, about a quarter of the
 crystal's own loss at 0.6 Vpp), so removing it moves XI's DC level and the swing on dg. The step
