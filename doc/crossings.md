@@ -9,37 +9,34 @@ The sign-off's own verdict on each row comes first, then every figure at every c
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| at 24 MHz, 10 pF effective load, crystal shunt capacitance included, start-up current | at least 400 | 563.28 | ohm | fs_hot | 563.28 | 866.2 | met on the schematic |
-| mirror output current change over 1.62 to 1.98 V, regulator control fixed at the regulated point, DC | at most 0.5 | 16.022 | % | fs_hot | 0.20716 | 16.022 | missed on the schematic |
+| at 24 MHz, 10 pF effective load, crystal shunt capacitance included, start-up current | at least 400 | 551.13 | ohm | fs_hot | 551.13 | 839.12 | met on the schematic |
+| mirror output current change over 1.62 to 1.98 V, regulator control fixed at the regulated point, DC | at most 0.5 |  | % |  |  |  | not measured |
 | least phase margin of the mirror's local feedback loops | at least 45 |  | deg |  |  |  | not measured |
 | amplitude loop phase margin with the scaled crystal's envelope pole | at least 45 |  | deg |  |  |  | not measured |
 | amplitude loop phase margin with the real crystal's envelope pole | at least 45 |  | deg |  |  |  | not measured |
-| smallest step of effective load between adjacent codes | at least 0 | 0.1176 | pF | ss_rc_low | 0.1176 | 0.1544 | met on the schematic |
-| effective load at code 0 | at most 7 | 6.8856 | pF | ff_rc_high | 5.6083 | 6.8856 | met on the schematic |
-| effective load at code 63 | at least 13 | 12.676 | pF | ss_rc_low | 12.676 | 16.989 | missed on the schematic |
-| largest step of effective load between adjacent codes | at most 0.12 | 0.18875 | pF | ss_cold_hv | 0.14014 | 0.18875 | missed on the schematic |
-| highest REG over the 10 us after the end of 10 us, 100 us and 1 ms supply ramps with IREF ramped along, no crystal | at most 0.16 | 1.62 | V | ff_hot_lv | 1.4524e-05 | 1.62 | missed on the schematic |
+| smallest step of effective load between adjacent codes | at least 0 |  | pF |  |  |  | not measured |
+| effective load at code 0 | at most 7 |  | pF |  |  |  | not measured |
+| effective load at code 63 | at least 13 |  | pF |  |  |  | not measured |
+| largest step of effective load between adjacent codes | at most 0.12 |  | pF |  |  |  | not measured |
+| highest REG over the 10 us after the end of 10 us, 100 us and 1 ms supply ramps with IREF ramped along, no crystal | at most 0.16 | 1.6223 | V | fs_hot | 1.4432e-05 | 1.6223 | missed on the schematic |
 | squarer and buffer alone, duty cycle of CLK | at least 45, at most 55 | 46.62 | % | fs_hot | 46.62 | 52.074 | met on the schematic (stretch) |
 
 ## Misses and runs without a value
 
-- row mirror_supply, missed on the schematic: 16.0221 % (at most 0.5) at fs_hot; 8 values from 0.20716 to 16.022, 2 outside
+- row mirror_supply, not measured: 1 of 8 runs gave no value: at sf_cold, ngspice: error: the regulated latch left its state during the supply steps; see build/crossings/spec/mirror_supply/sf_cold/run.log
 - row mirror_stability, not measured: 2 of 8 runs gave no value: at sf_cold, the command of bench mirror_loops exited with 1: mirror_loops: n9 at iin=0.0002: loop gain peaks at 0.298, never 1. A loop that should be there has no gain; see build/crossings/spec/mirror_loops/sf_cold/command.log
 - row loop_margin_scaled, not measured: 2 of 8 runs gave no value: at ss_cold_hv, the command of bench amp_loop exited with 1: amp_loop: ngspice failed on amp_loop_reg.sp: Error: measure  shift_1  when(WHEN) : out of interval (see amp_loop_reg.log); see build/crossings/spec/amp_loop/ss_cold_hv/command.log
 - row loop_margin_real, not measured: 2 of 8 runs gave no value: at ss_cold_hv, the command of bench amp_loop exited with 1: amp_loop: ngspice failed on amp_loop_reg.sp: Error: measure  shift_1  when(WHEN) : out of interval (see amp_loop_reg.log); see build/crossings/spec/amp_loop/ss_cold_hv/command.log
-- row bank_span_high, missed on the schematic: 12.6763 pF (at least 13) at ss_rc_low; 8 values from 12.676 to 16.989, 2 outside
-- row bank_step, missed on the schematic: 0.18875 pF (at most 0.12) at ss_cold_hv; 8 values from 0.14014 to 0.18875, 8 outside
-- row power_up_reg, missed on the schematic: 1.61997 V (at most 0.16) at ff_hot_lv; 8 values from 1.4524e-05 to 1.62, 3 outside
+- row bank_monotonic, not measured: 1 of 8 runs gave no value: at sf_cold, ngspice: Error:  vdet_held equals what?., Error: no assignment found. and 2 more; see build/crossings/spec/bank/sf_cold/run.log
+- row bank_span_low, not measured: 1 of 8 runs gave no value: at sf_cold, ngspice: Error:  vdet_held equals what?., Error: no assignment found. and 2 more; see build/crossings/spec/bank/sf_cold/run.log
+- row bank_span_high, not measured: 1 of 8 runs gave no value: at sf_cold, ngspice: Error:  vdet_held equals what?., Error: no assignment found. and 2 more; see build/crossings/spec/bank/sf_cold/run.log
+- row bank_step, not measured: 1 of 8 runs gave no value: at sf_cold, ngspice: Error:  vdet_held equals what?., Error: no assignment found. and 2 more; see build/crossings/spec/bank/sf_cold/run.log
+- row power_up_reg, missed on the schematic: 1.62227 V (at most 0.16) at fs_hot; 8 values from 1.4432e-05 to 1.6223, 1 outside
 
 ## Figures
 
 | Row | ss_cold_hv | ff_hot_lv | sf_cold | sf_hot | fs_cold | fs_hot | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|---|---|---|---|
-| bank_monotonic | 0.1515 pF | 0.1196 pF | 0.1323 pF | 0.1374 pF | 0.1312 pF | 0.137 pF | 0.1544 pF | 0.1176 pF |
-| bank_span_high | 16.99 pF | 12.8 pF | 15.13 pF | 14.49 pF | 14.39 pF | 14.62 pF | 16.32 pF | 12.68 pF |
-| bank_span_low | 6.876 pF | 5.608 pF | 6.177 pF | 6.251 pF | 6.196 pF | 6.273 pF | 6.886 pF | 5.63 pF |
-| bank_step | 0.1888 pF | 0.1434 pF | 0.1753 pF | 0.1579 pF | 0.1634 pF | 0.1617 pF | 0.1835 pF | 0.1401 pF |
-| mirror_supply | 0.3345 % | 0.4458 % | 3.792 % | 0.2072 % | 0.499 % | 16.02 % | 0.4565 % | 0.2861 % |
-| negative_resistance | 866.2 ohm | 585.4 ohm | 842.5 ohm | 638.9 ohm | 786.3 ohm | 563.3 ohm | 805.4 ohm | 622.4 ohm |
-| power_up_reg | 2.144e-05 V | 1.62 V | 2.28e-05 V | 3.602e-05 V | 1.973e-05 V | 1.62 V | 1.452e-05 V | 1.62 V |
+| negative_resistance | 839.1 ohm | 569.3 ohm | 826.6 ohm | 628 ohm | 751.9 ohm | 551.1 ohm | 790.8 ohm | 616.6 ohm |
+| power_up_reg | 2.129e-05 V | 0.0002071 V | 2.298e-05 V | 3.492e-05 V | 1.89e-05 V | 1.622 V | 1.443e-05 V | 3.137e-05 V |
 | squarer_duty | 51.86 % | 48.22 % | 52.07 % | 50.91 % | 47.01 % | 46.62 % | 50.83 % | 49.05 % |
