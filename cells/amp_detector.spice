@@ -42,6 +42,12 @@ xcbb5 VSS nbb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=15 ad=8.7 as=8.7 pd=60.
 xcbb6 VSS nbb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xbdp2 nbb hold vbb VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbdn2 nbb track vbb VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* nbb held near dg's level while the bypass is open, 2.4 MOhm
+* Left floating, nbb and nbs sat near 0.07 V at 125 C, with 0.85 V across
+* the open gate on dg, and the noise and supply benches read 301 pA/rtHz and
+* 14.6% at ss_hot. The 23 pF on nbb keeps the follower's noise off nbs.
+xrbh1 nbb nbh VSS sky130_fd_pr__res_high_po w=0.35 l=1200
+xrbh2 nbh vbb VSS sky130_fd_pr__res_high_po w=0.35 l=1200
 * bypass return, a follower copy of VBD
 * While the bypass is closed, XI's DC level falls as the core turns class C,
 * and its 30 pF pushes up to about 1 uA through the bypass. Returned into VBD

@@ -92,14 +92,12 @@ xrr q hold VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 xrb qb arm VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * supply detector
-* xdn sees half of VDD against an LVT load, so ready rises at 1.06 V at
-* ff_hot and 1.36 V at ss_cold; 0.6 of VDD tripped at 0.83 V at ff_hot,
-* where the pair's no-swing margin is still small. The ready inverter is
-* ratioed towards low, since lvn sits between the rails while the supply is
-* below a threshold.
+* xdn sees 0.6 of VDD against an LVT load, so ready rises at 0.81 V at ff_hot
+* and 1.04 V at ss_cold. The ready inverter is ratioed towards low, since lvn
+* sits between the rails while the supply is below a threshold.
 * about 1 MOhm in all, 1.8 uA at 1.8 V
-xrd1 VDD lvl VSS sky130_fd_pr__res_high_po w=0.35 l=500
-xrd2 lvl VSS VSS sky130_fd_pr__res_high_po w=0.35 l=500
+xrd1 VDD lvl VSS sky130_fd_pr__res_high_po w=0.35 l=400
+xrd2 lvl VSS VSS sky130_fd_pr__res_high_po w=0.35 l=600
 xdn lvn lvl VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdl lvn VSS VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrn ready lvn VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -169,10 +169,10 @@ the mirror extracted from their layouts.
      - critical
      - REG followed VDD by leakage on supply ramps of 55 us or more at ff_hot,
        so both bypasses opened with no swing.
-     - A power-on reset (a supply-level detector at half of VDD and a
-       hold-off from IREF) holds the latch, whose rest state is REG low,
-       until the supply and the bias are up, and the latch sets only when
-       the VSET side carries half of the tail, which it never does with no swing.
+     - A power-on reset (a supply-level detector and a hold-off from IREF)
+       holds the latch, whose rest state is REG low, until the supply and
+       the bias are up, and the latch sets only when the VSET side carries
+       half of the tail, which it never does with no swing.
      - ``power_up_reg``: REG after 10 us, 100 us and 1 ms ramps with IREF
        ramped along, no crystal, every corner; one osc run with a 100 us ramp
        at ff_hot outside CI

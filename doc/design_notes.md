@@ -270,14 +270,26 @@ following millisecond was estimated (under a fifth of the step), not run.
 and `power_up` at ff_hot failed on its 100 us and 1 ms ramps. The supply
 detector tripped at 0.83 V there, and below about 1 V the pair's no-swing
 margin is small: the VSET side carried 22% of the tail with no swing, while
-the latch was set at 28%. Two changes fixed it. The detector's divider is
-now half of VDD, which trips at 1.06 V at ff_hot and 1.47 V at fs_cold
-(0.89 V at sf_hot, the lowest of the crossings). The set comparator's PMOS
-copy is 2.2 um wide, so the latch sets only when the VSET side carries half
-of the tail, which it does in regulation (two thirds or more) but never with
-no swing. `power_up` then read REG under 0.4 mV on every ramp at the five
-corners and at the eight crossings, and the osc amplitudes at ESR 80 Ohm
-moved by less than 1 mV.
+the latch was set at 28%. The set comparator's PMOS copy is now 2.2 um wide,
+so the latch sets only when the VSET side carries half of the tail, which it
+does in regulation (two thirds or more) but not with no swing. With that
+and the follower's start-up current (below), `power_up` read REG under
+0.4 mV on every ramp at the five corners and at the hot crossings.
+
+A supply detector at half of VDD (trip at 1.06 V at ff_hot) was tried with
+it and taken out again: with the rest unchanged, the noise and supply benches
+read 270 pA/rtHz and 23.6% at ss_hot. The operating points of those runs
+matched to 0.1 mV everywhere but lvl, so the cause was not found; the
+benches at 125 C also moved with two floating nodes (see nbb and ke below),
+and that sensitivity is not understood yet.
+
+**Floating nodes at 125 C** (`mirror_noise`, `mirror_supply`, ss_hot). In
+regulation the detector's nbb and nbs (between the open bypass gates) and
+the kick node ke in `bias_ref` (between two off PMOS devices) took their
+levels from leakage. nbb sat at 0.07 V, with 0.85 V across the open gate on
+dg. Without a 2.4 MOhm path from nbb to the follower the benches read
+301 pA/rtHz and 14.6% at ss_hot, and without a weak pull-up on ke 9.3%.
+Both are in now.
 
 **Slow ramps still leave the bias behind** (open). With that reset, the osc
 deck with a 100 us ramp at ff_hot (outside CI, with the detector and core
