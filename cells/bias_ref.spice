@@ -57,10 +57,12 @@ xkin kick_n kn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 xkip kick_n kn VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xkp ke kick_n VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xke IREF bypass_n ke ke sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* ke held at VDD while the kick is off
+* ke held at VDD once the bypass has opened
 * Left floating between two off devices, ke took its level from leakage,
 * which moved with the supply at 125 C, and mirror_supply read 9.3% at ss_hot.
-xkh ke VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Gated by BYPASS, since while xke conducts a pull-up here adds to IREF: held
+* always on, it left NB 18 mV high after the release.
+xkh ke BYPASS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Detector bias line
 * vbi is a follower's source lifted by a mirrored 10 uA through xrx, so it

@@ -289,7 +289,11 @@ the kick node ke in `bias_ref` (between two off PMOS devices) took their
 levels from leakage. nbb sat at 0.07 V, with 0.85 V across the open gate on
 dg. Without a 2.4 MOhm path from nbb to the follower the benches read
 301 pA/rtHz and 14.6% at ss_hot, and without a weak pull-up on ke 9.3%.
-Both are in now.
+Both are in now. The first pull-up on ke was always on, and while the bypass
+conducts it fed IREF through xke: NB then sat 18 mV high after the release
+and the supply current at tt read 987 uA. It is gated by BYPASS now (880 uA).
+`mirror_supply` still lands single steps on another operating point (see
+`signoff/pending`).
 
 **Slow ramps still leave the bias behind** (open). With that reset, the osc
 deck with a 100 us ramp at ff_hot (outside CI, with the detector and core

@@ -19,7 +19,7 @@ down, followed by one more comparison with the next code up.
 | window[25:0] | in | gate length in clk_ref cycles |
 | target[25:0] | in | the count that 24 MHz gives over the gate |
 | code[5:0] | out | B5..B0; drives the bank during the search and holds the result afterwards |
-| count[25:0] | out | clk_osc cycles counted over the last gate; after `done`, the count of the chosen code |
+| count[25:0] | out | clk_osc cycles counted over the last gate that closed; after `done`, the count of the chosen code |
 | busy | out | high from `start` until the search ends |
 | done | out | high when a search has ended normally, until the next `start` |
 | error | out | high when a search has ended because clk_osc did not answer, until the next `start` |
@@ -64,8 +64,9 @@ a tester clock with a calibration of that order).
 4. Raise `start` for at least one clk_ref cycle. `busy` rises on the next
    clk_ref edge.
 5. Wait for `busy` to fall. The search takes eight gates (six bits, then the
-   found code and its upper neighbour), each the window plus a few cycles of
-   synchroniser round trip, so about 1.4 s with a 175 ms gate. A tester that
+   found code and its upper neighbour, or seven when the found code is 63),
+   each the window plus a few cycles of synchroniser round trip, so about 1.4 s
+   with a 175 ms gate. A tester that
    polls should time out after 8 x 2 window lengths plus 10 ms.
 6. Read `done`, `error`, `code` and `count`.
    * `done` high: `code` is the trimmed code, and `count` its count. The
@@ -93,7 +94,8 @@ offsets.
 ## On error
 
 `error` means that one of the two toggles between the clock domains did not
-come back within two window lengths, which happens only when clk_osc is not
+come back within two window lengths (64 clk_ref cycles for a window under 32),
+which happens only when clk_osc is not
 running: no crystal or an open crystal pin, no IREF, the supply out of range, or
 CLK not routed to clk_osc. `code` is then the code under test when the search
 stopped and must not be programmed.
