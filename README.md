@@ -72,35 +72,14 @@ Every figure below is signoff's own account of a row in the run named under
 the table: the worst over the five corners (tt; ss at 1.62 V and ff at 1.98 V,
 each at -40 and 125 C) unless the text names a condition, with its view. The
 osc bench uses the scaled crystal at ESR 80 Ohm, and at ESR 20 Ohm where the
-row says so. `extracted` means that the row's runs took the drawn core and
-mirror.
+row says so. The View column is signoff's own: it reads `schematic` for any
+run in which some block is a schematic, and every run of `signoff/aarxo.toml`
+takes the core and the mirror from their extracted netlists (capacitance
+only) with the other blocks on their schematics. The two block
+configurations judge the extracted core and mirror alone.
 
 <!-- results: written by doc/results.py from build/signoff -->
 <!-- end of results -->
-
-Until `doc/results.py` writes the table above from the reports of a whole
-run, these are the worst figures of the rows that had finished in the
-clean-clone `.ci/run` of commit 4132e32, read from its run logs (core and
-mirror extracted, the other blocks on the schematic):
-
-| Row | Limit | Worst figure | Where |
-|---|---|---|---|
-| function | 23.76 to 24.24 MHz | 23.926 to 24.020 MHz | ss_hot ESR 20, ff_hot |
-| startup | at most 500 cycles | 390 cycles | ss_hot, ESR 20 |
-| amplitude, amplitude_mismatch | 0.5 to 0.9 Vpp | 0.576 to 0.808 Vpp | ff_cold, ff_hot ESR 20 at 1.62 V |
-| mirror_headroom (and mismatch) | at least 0 mV | 353 mV | ss_cold |
-| supply_current | at most 900 uA (tt) | 882 uA | tt |
-| off_plate | at most 1.98 V | 1.736 V | ff_cold |
-| settled_vset, settled_nb | at most 3 mV | 0.52 mV, 1.55 mV | ss_hot, ff_hot |
-| iref_headroom | at least 0.4 V | 0.765 V | ss_cold |
-| detector_released | at most 0.2 V | about 1.6 to 2.0 V | every corner, missed and listed (R17) |
-| negative_resistance | at least 400 Ohm | 595 Ohm | ff_hot |
-| mirror_noise | at most 50 pA/rtHz | 49.6 pA/rtHz | ff_hot |
-| mirror_supply | at most 0.5% | 0.49% | ff_cold |
-| mirror_stability | at least 45 deg | 47.7 deg | ss_cold |
-| loop_margin_scaled, loop_margin_real | at least 45 deg | 84.6 deg, 82.2 deg | ff_cold, ss_cold |
-| bank_span_low, bank_span_high | at most 7 pF, at least 13 pF | 6.95 pF, 13.09 pF | ss_hot, ff_hot (ff_cold and the samples had not finished) |
-| bank_step | at most 0.12 pF | 0.194 pF | ss_cold, out of reach and listed (R1) |
 
 The design's failures, each with its cause and fix, are in
 `doc/design_notes.md`, the review findings and what covers each in
