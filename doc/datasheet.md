@@ -10,13 +10,19 @@ regulate the XI amplitude by steering the mirror's input between a start-up
 maximum (1 mA of core current) and a floor (25 uA). A 6-bit binary MIM bank on
 each pin sets the load, and a self-biased squarer turns XI into the CMOS clock
 CLK. The load code is found once per part on the tester by the trim logic
-(`rtl/xo_trim.sv`) and then held on B0..B5; `doc/trim_procedure.md` gives the
+(`rtl/xo_trim.sv`) and then held on B0..B5. `doc/trim_procedure.md` gives the
 steps.
 
-Every figure below names the run and the view that produced it. "Extracted"
-means that the run simulated the drawn core and mirror from their extracted
-netlists (capacitance only) with the other blocks on their schematics. Figures
-marked as estimates are not simulations of the quantity itself.
+Every figure below names the run and the view that produced it. The views are:
+
+| View | Meaning |
+|---|---|
+| extracted | the drawn core and mirror from their extracted netlists (capacitance only), the other blocks on their schematics; signoff's own tables label this mixed netlist "schematic", because not every block is drawn |
+| model | the real-number model `model/xo_model.sv`, with parameters that the bench takes from the extracted view at the same corner |
+| RTL | `rtl/xo_trim.sv` in a logic simulator |
+| routed | the trim logic after the kit's stock OpenROAD flow on sky130hd |
+
+Figures marked as estimates are not simulations of the quantity itself.
 
 ## Pins
 
@@ -36,7 +42,7 @@ marked as estimates are not simulations of the quantity itself.
 |---|---|---|---|---|---|
 | Supply VDD | 1.62 | 1.8 | 1.98 | V | ramped together with IREF |
 | Junction temperature | -40 | 27 | 125 | C | |
-| IREF | | 10 | | uA | from a source that stays in compliance with the pin at up to 0.85 V |
+| IREF | | 10 | | uA | from a source that stays in compliance with the pin at up to 0.855 V |
 | Crystal frequency | | 24 | | MHz | fundamental, at 10 pF load |
 | Crystal motional capacitance | | 4 | | fF | |
 | Crystal shunt capacitance C0 | | 2 | | pF | |
@@ -49,64 +55,107 @@ marked as estimates are not simulations of the quantity itself.
 
 The runs are:
 
-* **CI run**: the clean-clone `.ci/run` of commit 4132e32, from the run logs of
-  each bench (the run's report was not written, and one bank mismatch sample had
-  not finished). Min and max are over the five sign-off corners (tt at 1.8 V and
-  27 C; ss at 1.62 V and ff at 1.98 V, each at -40 and 125 C) and, where the row
-  says so, the 1.62 V runs and both ESRs. Typ is tt at 1.8 V. The core and the
-  mirror are extracted in all of these rows. Transients use the scaled bench crystal
-  (Cm 0.4 pF, same frequency and ESR), so start-up and regulation settle in a
-  few hundred cycles.
-* **PN run**: `signoff sim signoff/aarxo.toml phase_noise --corner
-  tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0` at commit 59cc548, core and
-  mirror extracted.
+* **CI run**: the clean-clone CI run of commit 6de7ca0. `.ci/run` ran the tests,
+  drew and extracted the core and the mirror, and ran `signoff run` on every
+  configuration, mismatch samples included. The core's and the mirror's own
+  configurations (DRC, LVS and extraction) passed, and so did the four planted
+  faults. The figures come from its report and its values table
+  (`build/signoff/aarxo/report.json` and `spec/values.csv`), and the rows marked
+  "log" from the benches' own logs of the same run. Min and max are over the
+  five sign-off corners (tt at 1.8 V and 27 C; ss at 1.62 V and ff at 1.98 V,
+  each at -40 and 125 C) and over the conditions that the row states. Typ is tt
+  at 1.8 V, at ESR 80 Ohm where the row covers both ESRs. Transients use the
+  scaled bench crystal (Cm 0.4 pF, same frequency and ESR), so start-up and
+  regulation settle in a few hundred cycles, and frequency figures use the real
+  crystal.
+* **Plots run**: `make plots` at commit d5782bb, which differs from the CI
+  run's commit in README.md alone. It ran `doc/plot_mirror.sp` and
+  `doc/plot_startup.sp` at tt on the extracted view, and drew the amplitude and
+  frequency curves from the CI run's values table and model log.
 
 | Parameter | Min | Typ | Max | Unit | Conditions | Run, view | Status |
 |---|---|---|---|---|---|---|---|
-| Clock frequency, untrimmed | 23.926 | 23.978 | 24.020 | MHz | scaled crystal, code 32, ESR 20 and 80 Ohm | CI run, osc, extracted | met (23.76 to 24.24) |
-| Frequency error after trim | | | 2 | ppm | crystal offsets -25 to +25 ppm, on the model | trim bench | pending, not built yet |
-| Model against transistors | | | 2 | ppm | all 64 codes, real crystal | model bench | pending, not built yet |
-| Start-up, end of supply ramp to XI within 5% | 263 | 307 | 390 | cycles | scaled crystal, ESR 20 and 80 Ohm | CI run, osc, extracted | met (at most 500) |
-| Start-up with the real crystal | | 0.7 | | ms | estimate: the scaled crystal's 7 us from the end of XI's bias settling to a settled swing (tt, see the start-up curve), times the ratio of motional inductances, 97 | start-up curve below, extracted | estimate |
-| XI amplitude, regulated | 0.576 | 0.609 | 0.808 | Vpp | ESR 20 and 80 Ohm, nominal and 1.62 V supply; typ at ESR 80 | CI run, osc, extracted | met (0.5 to 0.9) |
-| XI amplitude, 8 mismatch samples | 0.609 | | 0.757 | Vpp | tt, 1.62 V, ESR 20 and 80 Ohm | CI run, osc, extracted | met (0.5 to 0.9) |
-| Negative resistance, start-up current | 595 | 743 | 892 | Ohm | 24 MHz, code nearest 10 pF, C0 included | CI run, rneg, extracted | met (at least 400) |
-| Supply current, regulated | | 882 | | uA | tt, 1.8 V, 27 C, ESR 80 Ohm, IREF included | CI run, osc, extracted | met (at most 900) |
-| Supply current, regulated, all corners | 693 | | 975 | uA | ESR 20 and 80 Ohm; 975 at ss_hot, ESR 80 | CI run, osc, extracted | for information |
-| Mirror output current noise at 100 kHz | | 45.6 | 49.6 | pA/rtHz | 40 to 340 uA, worst point; bench reference included | CI run, mirror_noise, extracted | met (at most 50) |
-| Mirror output change over 1.62 to 1.98 V | | 0.35 | 0.49 | % | DC, regulator control held, 40 to 360 uA | CI run, mirror_supply, extracted | met (at most 0.5) |
+| Clock frequency, untrimmed | 23.938 | 23.977 | 24.021 | MHz | scaled crystal, code 32, ESR 80 Ohm | CI run, osc, extracted | met (23.76 to 24.24) |
+| Frequency error after trim | 1.12 | 1.12 | 1.49 | ppm | crystal offsets -25 to +25 ppm in steps of 5, worst offset | CI run, trim, model | met (at most 2) |
+| Model against transistors | 0.059 | 0.068 | 0.070 | ppm | pulled frequency with the real crystal, all 64 codes, worst code | CI run, model, model against extracted | met (at most 2) |
+| Start-up, end of supply ramp to XI within 5% | 238 | 295 | 379 | cycles | scaled crystal, ESR 80 Ohm, 1 us supply ramp | CI run, osc, extracted | met (at most 500) |
+| Start-up with the real crystal | | 0.8 | | ms | estimate: the scaled crystal's 8.2 us from the end of XI's bias settling (5.5 us) to a settled swing (13.7 us) at tt in the start-up curve, times the ratio of motional inductances, 97 | plots run, extracted | estimate |
+| XI amplitude, regulated | 0.579 | 0.616 | 0.823 | Vpp | ESR 20 and 80 Ohm | CI run, osc, extracted | met (0.5 to 0.9) |
+| XI amplitude, 8 mismatch samples | 0.604 | | 0.752 | Vpp | tt, 1.62 V, ESR 20 and 80 Ohm | CI run, osc, extracted | met (0.5 to 0.9) |
+| Negative resistance, start-up current | 585 | 722 | 848 | Ohm | 24 MHz, code nearest 10 pF, C0 included | CI run, rneg, extracted | met (at least 400) |
+| Supply current, regulated | | 880 | | uA | tt, 1.8 V, 27 C, ESR 80 Ohm, IREF included | CI run, osc, extracted | met (at most 900) |
+| Supply current, regulated, all corners | 844 | | 952 | uA | ESR 80 Ohm; the highest at ss_hot | CI run, osc log, extracted | for information |
+| Mirror output current noise at 100 kHz | 43.4 | 45.6 | 49.6 | pA/rtHz | 40 to 340 uA, worst point; bench reference included | CI run, mirror_noise, extracted | met (at most 50) |
+| Mirror output change over 1.62 to 1.98 V | 0.37 | 6.21 | 6.25 | % | DC, regulator control held, 40 to 360 uA, worst step | CI run, mirror_supply, extracted | missed, listed (at most 0.5) |
 | Mirror loops, least phase margin | 47.7 | 53.0 | | deg | start-up current and floor | CI run, mirror_loops, extracted | met (at least 45) |
-| Amplitude loop phase margin, scaled crystal | 84.6 | 87.9 | | deg | ESR 20 and 80 Ohm | CI run, amp_loop, extracted | met (at least 45) |
-| Amplitude loop phase margin, real crystal | 82.2 | 98.7 | | deg | ESR 20 and 80 Ohm | CI run, amp_loop, extracted | met (at least 45) |
-| Effective load at code 0 | 5.52 | 6.24 | 6.95 | pF | 40 and 360 uA of core current, worst | CI run, bank, extracted | met (at most 7) |
-| Effective load at code 63 | 13.09 | 14.54 | 17.30 | pF | as above | CI run, bank, extracted | met (at least 13) |
-| Smallest load step | 0.118 | 0.140 | | pF | as above, and 7 mismatch samples | CI run, bank, extracted | met (monotonic) |
-| Largest load step | | 0.164 | 0.194 | pF | as above | CI run, bank, extracted | unmet (at most 0.12), out of reach with equal MIM units (R1) |
-| Mirror headroom at 1.62 V | 353 | 406 | | mV | compliance less the highest XO voltage | CI run, osc, extracted | met (at least 0) |
-| Mirror headroom, 8 mismatch samples | 394 | | | mV | tt, 1.62 V | CI run, osc, extracted | met (at least 0) |
-| IREF pin voltage | 0.80 | 0.83 | 0.85 | V | regulated | CI run, osc, extracted | for information |
+| Amplitude loop phase margin, scaled crystal | 87.5 | 92.4 | | deg | ESR 20 and 80 Ohm, four corners (no figure at ss_cold) | CI run, amp_loop log, extracted | failed at ss_cold, no figure (at least 45) |
+| Amplitude loop phase margin, real crystal | 69.4 | 80.1 | | deg | ESR 20 and 80 Ohm, four corners (no figure at ss_cold) | CI run, amp_loop log, extracted | failed at ss_cold, no figure (at least 45) |
+| Effective load at code 0 | 5.46 | 6.20 | 6.92 | pF | 40 and 360 uA of core current, worst | CI run, bank, extracted | met (at most 7) |
+| Effective load at code 63 | 12.98 | 14.43 | 17.28 | pF | as above | CI run, bank, extracted | missed, listed (at least 13) |
+| Smallest load step | 0.124 | 0.142 | | pF | as above | CI run, bank, extracted | met (monotonic) |
+| Smallest load step, 8 mismatch samples | 0.130 | | | pF | tt | CI run, bank, extracted | met (monotonic) |
+| Largest load step | | 0.166 | 0.197 | pF | as above | CI run, bank, extracted | out of reach, listed (R1) (at most 0.12) |
+| Mirror headroom at 1.62 V | 319 | 394 | | mV | compliance less the highest XO voltage, ESR 20 and 80 Ohm | CI run, osc, extracted | met (at least 0) |
+| Mirror headroom, 8 mismatch samples | 383 | | | mV | tt, 1.62 V, ESR 20 and 80 Ohm | CI run, osc, extracted | met (at least 0) |
+| IREF pin voltage | 0.799 | 0.828 | 0.855 | V | regulated, every supply and ESR | CI run, osc log, extracted | for information |
 | IREF headroom, VDD less the pin | 0.765 | 0.792 | | V | 1.62 V | CI run, osc, extracted | met (at least 0.4) |
-| Highest voltage on an off bank plate | | 1.56 | 1.74 | V | start-up included | CI run, osc, extracted | met (at most 1.98) |
-| Duty cycle of CLK | 48.6 | 50.5 | 50.9 | % | | CI run, osc, extracted | met (45 to 55, stretch) |
-| Phase noise at 10 kHz | | -151.8 | -148.6 | dBc/Hz | estimate, real crystal, ESR 80 Ohm, 120 to 340 uA, worst point | PN run, phase_noise, extracted | met as an estimate (at most -135, stretch); worst at ff_cold |
-| REG low after slow supply ramps | | | | | 10 us, 100 us and 1 ms ramps, no crystal | CI run, power_up, extracted | unmet at ff_hot (REG 1.98 V after 100 us and 1 ms), open (R16) |
-| Detector bypasses open by the end of the osc window | | | | | 25 us window | CI run, osc, extracted | unmet at every corner, open (R17) |
+| Highest voltage on an off bank plate | | 1.18 | 1.37 | V | start-up included | CI run, osc, extracted | met (at most 1.98) |
+| REG after supply ramps, no crystal | | 0.021 | 0.338 | mV | 10 us after the end of 10 us, 100 us and 1 ms ramps, IREF ramped along, no crystal | CI run, power_up, extracted | met (at most 160) |
+| Detector bypass gate at the end of the osc window | | 0.000 | 0.032 | V | ESR 20 and 80 Ohm; low means open | CI run, osc, extracted | met (at most 0.2) |
+| NB less the IREF diode, end of the osc window | | 0.12 | 1.31 | mV | ESR 20 and 80 Ohm | CI run, osc, extracted | met (at most 3) |
+| VSET less the set-point replica, end of the osc window | 4.0 | 7.9 | 20.0 | mV | ESR 20 and 80 Ohm | CI run, osc, extracted | missed, listed (R17) (at most 3) |
+| Duty cycle of CLK | 49.5 | 50.5 | 50.8 | % | | CI run, osc, extracted | met (45 to 55, stretch) |
+| Phase noise at 10 kHz | | -151.4 | -148.1 | dBc/Hz | estimate, real crystal, ESR 80 Ohm, 120 to 340 uA, worst point | CI run, phase_noise, extracted | met as an estimate (at most -135, stretch) |
 
-The amplitude and the VSET error that osc reports are taken before the
-detector's gate-bias and VSET bypasses open, about 25 us after REG. A 60 us run
-at tt, 1.62 V and ESR 80 Ohm found VSET 47 mV from the replica after the
-release, relaxing over about 1.2 ms, so the settled amplitude can differ from
-the figures above until R17 is closed.
+The run ended in SIGNOFF FAIL, because two rows that are not listed gave no
+figure. `loop_margin_scaled` and `loop_margin_real` have none at ss_cold, where
+`benches/amp_loop.py` found no static operating point of the loop at ESR 20 Ohm
+between 0.40 and 1.00 Vpp and stopped. The osc runs at ss_cold do regulate
+(0.699 Vpp at ESR 20 Ohm), so the loop does close there in a transient, but its
+margin at ss_cold is not measured, and the cause of the bench's failure was not
+traced. The run missed four more rows, each listed in `signoff/pending`:
+`mirror_supply` (6.25% at ss_hot, where single supply steps of the bench land on
+another operating point while REG and BYPASS stay regulated), `bank_span_high`
+(12.98 pF at ff_hot), `bank_step` (out of reach with equal MIM units, R1) and
+`settled_vset`.
+
+The `settled_vset` row (R17) is missed and listed. The detector's bypasses open
+about 8 us after REG, inside the 25 us osc window, and their release steps XI's
+DC level, which VDET and VSET take alike, so the swing holds but VSET sits 4.0
+to 20 mV from the set-point replica at the end of the window and returns only
+through its 1.2 ms filter.
+
+## Trim logic
+
+The trim logic's rows run once, at no process corner of the macro. The logic
+bench runs `rtl/xo_trim.sv` around the model in Verilator through eleven cases
+(`doc/trim_logic.md`), and the flow times its own slow corner (ss, 100 C, 1.60
+V) and fast corner (ff, -40 C, 1.95 V) with a 5% derate, `clk_ref` at 50 MHz and
+`clk_osc` at 30 MHz.
+
+| Parameter | Value | Unit | Conditions | Run, view | Status |
+|---|---|---|---|---|---|
+| Logic bench failures | 0 | failures | eleven cases, offsets -25 to +25 ppm, lost and missing clock, reset and start during a search | CI run, trim_logic, RTL on the model | met (0) |
+| Unknown outputs after reset | 0 | outputs | seven moments around reset, Icarus | CI run, trim_reset, RTL | met (0) |
+| Worst setup slack, slow corner | 2.576 | ns | | CI run, trim_flow, routed | met (at least 0) |
+| Worst setup slack, fast corner | 11.877 | ns | | CI run, trim_flow, routed | met (at least 0) |
+| Worst hold slack, slow corner | 0.677 | ns | | CI run, trim_flow, routed | met (at least 0) |
+| Worst hold slack, fast corner | 0.088 | ns | | CI run, trim_flow, routed | met (at least 0) |
+| Routing violations | 0 | violations | after detailed routing | CI run, trim_flow, routed | met (0) |
+| Design area | 16413 | um^2 | 42% utilization | CI run, trim_flow, routed | for information |
+
+The Liberty files stop at 100 C, so the 125 C end of the macro's range is not
+timed.
 
 ## Phase noise
 
 The phase-noise figure is an estimate, because ngspice has no periodic noise
 analysis and its devices are silent in a transient. `benches/phase_noise.sp`
 wires the macro's blocks as the top level does and holds them at five core
-currents over the regulated range (amplitude loop
-opened by a noiseless DC source at the detector output, the mirror output held
-at the regulated XO level of 0.4 V) with the real crystal's ESR and C0 in place
-and its motional arm left out. `benches/phase_noise.py` then adds three parts:
+currents over the regulated range (amplitude loop opened by a noiseless DC
+source at the detector output, the mirror output held at the regulated XO level
+of 0.4 V) with the real crystal's ESR and C0 in place and its motional arm left
+out. `benches/phase_noise.py` then adds three parts:
 
     L(fm) = F k T / (2 Ps) * (f0 / (2 QL fm))^2  +  vn,XI^2 / Vpk^2  +  (1/2) (df/dI * in(fm) / fm)^2
 
@@ -115,8 +164,8 @@ noise in series with the motional arm at 24 MHz (the ESR's thermal noise and all
 that the core, the bias resistor, the banks, the detector and the squarer put on
 XI and XO). Ps = Rm Im^2 / 2 is the carrier power in the ESR, with the motional
 current Im taken from XI at 0.5 Vpp, the lowest amplitude that the amplitude row
-allows, so the term is an upper bound. QL = w0 Lm / (2 Rm), about 10,400, since in
-regulation the core's negative resistance equals the ESR and loads the arm as
+allows, so the term is an upper bound. QL = w0 Lm / (2 Rm), about 10,400, since
+in regulation the core's negative resistance equals the ESR and loads the arm as
 much again. The second is Leeson's floor, taken where the squarer sees it, as
 the noise on XI against XI's peak. The third stands in for Leeson's flicker
 corner: the core current's noise at the offset (mirror, regulator, detector and
@@ -124,99 +173,109 @@ reference) moves the frequency through df/dI, the pushing that the core's gm
 causes through C0 in the Pierce network.
 
 At 10 kHz the crystal's half bandwidth (f0 / 2 QL, about 1.2 kHz) is well below
-the offset. The pushed part is the largest at all five corners, and the figure is
-the worst of the five currents, always the highest (340 uA). That is above
-every corner's regulated current at ESR 80 Ohm (156 to 299 uA in the amp_loop
-runs of the CI run), so the figure bounds the estimate at the regulated point:
+the offset. The pushed part is the largest at all five corners. The figure is
+the worst of the five currents, which is the highest (340 uA) at every corner.
+That is above every corner's regulated current at ESR 80 Ohm (164 to 309 uA in
+the amp_loop runs of the CI run at the other four corners, and 219 uA at ss_cold
+in its model run), so the figure bounds the estimate at the regulated point.
 
 | Corner | Total | Resonator | Floor | Pushed | df/dI | Core current noise at 10 kHz |
 |---|---|---|---|---|---|---|
-| tt | -151.8 | -164.3 | -169.7 | -152.1 | 2.7 Hz/uA | 130 pA/rtHz |
-| ss_cold | -159.0 | -164.4 | -169.9 | -161.0 | 1.0 Hz/uA | 129 pA/rtHz |
-| ss_hot | -157.9 | -167.2 | -172.2 | -158.7 | 1.4 Hz/uA | 114 pA/rtHz |
-| ff_cold | -148.6 | -161.5 | -166.7 | -148.9 | 3.5 Hz/uA | 146 pA/rtHz |
-| ff_hot | -151.3 | -165.4 | -170.6 | -151.6 | 3.0 Hz/uA | 124 pA/rtHz |
+| tt | -151.4 | -164.2 | -169.5 | -151.7 | 2.8 Hz/uA | 129.8 pA/rtHz |
+| ss_cold | -158.5 | -164.3 | -169.8 | -160.3 | 1.1 Hz/uA | 128.3 pA/rtHz |
+| ss_hot | -157.6 | -167.1 | -172.1 | -158.3 | 1.5 Hz/uA | 113.4 pA/rtHz |
+| ff_cold | -148.1 | -161.3 | -166.6 | -148.3 | 3.7 Hz/uA | 146.0 pA/rtHz |
+| ff_hot | -150.9 | -165.3 | -170.4 | -151.1 | 3.2 Hz/uA | 123.8 pA/rtHz |
 
-Totals and parts are in dBc/Hz at 10 kHz, from the PN run. Not included are
-the cyclostationary upconversion of the core's own flicker noise, the squarer's
-and the clock buffer's jitter, and any noise on VDD.
+Totals and parts are in dBc/Hz at 10 kHz, from the phase_noise runs of the CI
+run (extracted). Not included are the cyclostationary upconversion of the core's
+own flicker noise, the squarer's and the clock buffer's jitter, and any noise on
+VDD.
 
 ## Curves
 
+![Frequency against load code](frequency_code.png)
+
+Pulled frequency with the real crystal against the load code at tt, from the
+transistors (.ac reactance at the regulated point) and from the model. The two
+agree within 0.068 ppm. A crystal that is exactly 24 MHz at 10 pF runs at +137
+ppm at code 0 and -47 ppm at code 63, and a step near 24 MHz is 2.0 to 2.5 ppm.
+From the model run at tt of the CI run (model bench, model against extracted).
+
 ![Regulated XI amplitude against ESR](amplitude_esr.png)
 
-Regulated XI amplitude against the crystal's ESR at the five corners, at their
-own supply and at 1.62 V. From the osc runs of the CI run (osc bench, scaled
-crystal, extracted).
+Regulated XI amplitude against the crystal's ESR at the five corners, each at
+its own supply. From the amplitude row of the CI run's values table (osc bench,
+scaled crystal, extracted).
 
 ![XI at start-up](startup.png)
 
 XI from the start of a 1 us supply ramp, tt, ESR 80 Ohm, scaled crystal. The
-dashed line is where the peak-to-peak swing stays within 5% of its final
-0.61 Vpp (14 us). From `doc/plot_startup.sp` at tt in `make plots` at commit
-4a0ec86, extracted.
+dashed line is where the peak-to-peak swing stays within 5% of its final 0.615
+Vpp (13.7 us). From `doc/plot_startup.sp` in the plots run (extracted).
 
 ![Core current per volt of supply ripple](supply_rejection.png)
 
-Core current per volt of ripple on VDD from 1 kHz to 10 MHz at 210 uA, tt, with
+Core current per volt of ripple on VDD from 1 kHz to 10 MHz at 209 uA, tt, with
 the mirror output at the regulated XO level. With the regulator's control held,
 as in the mirror_supply row, the ripple reaches the core current through the
-mirror and the regulator alone: 1 to 1.6 uA/V (under 0.8% of the core current
-per volt) up to 50 kHz, rising above 100 kHz as the mirror's loops lose gain. With
-the amplitude loop opened at the detector output instead, the detector's
-supply coupling adds 25 to 40 uA/V from 1 kHz up. Above about 4 MHz both curves
-meet. From `doc/plot_mirror.sp` at tt in `make plots` at commit 4a0ec86,
-extracted mirror.
+mirror and the regulator alone: 1.1 uA/V at 1 kHz and about 1.5 uA/V up to 50
+kHz (under 0.8% of the core current per volt), rising above 100 kHz as the
+mirror's loops lose gain, to 16 uA/V at 1 MHz. With the amplitude loop opened at
+the detector output instead, the detector's supply coupling adds 25 to 31 uA/V
+from 1 kHz up. Above about 4 MHz both curves meet. From `doc/plot_mirror.sp` in
+the plots run (extracted).
 
 ![Core current noise](mirror_noise.png)
 
-Noise of the core current from 1 kHz to 10 MHz at 210 uA, tt, amplitude loop
-opened at the detector output, bench reference included. It is 93 pA/rtHz at
-10 kHz, where flicker noise dominates, and 36 pA/rtHz at 100 kHz. From
-the same run of `doc/plot_mirror.sp`.
-
-The frequency-against-code curve of the model and the transistors is drawn by
-`make plots` from the model bench's log once that bench exists. It does not
-exist yet, so the curve is not shown.
+Noise of the core current from 1 kHz to 10 MHz at 209 uA, tt, amplitude loop
+opened at the detector output, bench reference included. It is 93 pA/rtHz at 10
+kHz, where flicker noise dominates, and 36 pA/rtHz at 100 kHz. From the same run
+of `doc/plot_mirror.sp` (extracted).
 
 ## Integration notes
 
 **IREF.** The macro sinks 10 uA into an NMOS diode on the IREF pin, which sits
-at 0.80 to 0.85 V. A PMOS reference source on the chip therefore keeps at least
-0.765 V of headroom at a 1.62 V supply. IREF must ramp up together with VDD,
-because the power-on reset and the bias filters' start-up bypasses time
+at 0.799 to 0.855 V. A PMOS reference source on the chip therefore keeps at
+least 0.765 V of headroom at a 1.62 V supply. IREF must ramp up together with
+VDD, because the power-on reset and the bias filters' start-up bypasses time
 themselves from it. Its noise reaches the core current through the NB line,
 which is filtered below about 2.5 kHz. The figures above use a source of 10 MOhm
 in parallel with 1 pF, and a noisier reference adds to the mirror noise.
 
-**Load code.** B0..B5 set both banks together, equal on XI and XO. The
-effective load between the pins, C0 excluded, runs from at most 7 pF at code 0
-to at least 13 pF at code 63 at all five corners, in steps of 0.12 to 0.19 pF. The
-code nearest 10 pF is 40 at tt and moves from 29 (ss_hot) to 52 (ff_cold), so
+**Load code.** B0..B5 set both banks together, equal on XI and XO. The effective
+load between the pins, C0 excluded, runs from 5.46 to 6.92 pF at code 0 to 12.98
+to 17.28 pF at code 63 over the five corners, in steps of 0.124 to 0.197 pF. The
+code nearest 10 pF is 43 at tt and moves from 31 (ss_hot) to 57 (ff_cold), so
 the code is found per part by the trim and not fixed in the design. The bank's
 switches must see static levels, since a code change while running moves the
 frequency at once.
 
 **Supply ripple.** Ripple on VDD reaches the core current mostly through the
-detector, 25 to 40 uA/V between 1 kHz and 1 MHz at tt. The pushing that the
-phase-noise run finds, about 2.7 Hz per uA of core current at tt, turns that
-into about 0.003 ppm of frequency per mV of ripple (estimate).
+detector, 25 to 40 uA/V between 1 kHz and 1 MHz at tt (the supply curve). The
+pushing that the phase-noise runs find, about 2.8 Hz per uA of core current at
+tt, turns that into 0.004 to 0.005 ppm of frequency per mV of ripple (estimate).
 
-**Crystal.** A 24 MHz fundamental crystal specified at 10 pF load, with C0 up
-to 2 pF and ESR up to 80 Ohm. The start-up negative resistance is at least
-595 Ohm at 10 pF, 7.4 times the highest ESR. XI swings 0.58 to 0.81 Vpp. The
-phase-noise run puts about 1.1 mA peak of motional current and 46 uW in an
-80 Ohm crystal at 0.5 Vpp on XI, so about 120 uW at 0.8 Vpp (estimate, since
-the power goes as the square of the swing). The crystal's drive-level rating
-must cover this.
+**Crystal.** A 24 MHz fundamental crystal specified at 10 pF load, with C0 up to
+2 pF and ESR up to 80 Ohm. The start-up negative resistance is at least 585 Ohm
+at 10 pF, 7.3 times the highest ESR. XI swings 0.579 to 0.823 Vpp. The
+phase-noise runs put 37 to 53 uW into an 80 Ohm crystal at 0.5 Vpp on XI (1.15
+mA peak of motional current at ss_hot). Scaled by the square of the swing to
+each corner's regulated amplitude at ESR 80 Ohm, that is at most about 90 uW
+(ss_hot, 0.644 Vpp), an estimate. The crystal's drive-level rating must cover
+this.
 
 **Trim.** The trim logic needs CLK on its clk_osc input, its code output on
 B0..B5 during the search, and a tester reference better than 0.1 ppm.
 `doc/trim_procedure.md` gives the window, the target, the timing and what to do
-on `error`. The search takes about 1.4 s with a 175 ms gate. Wait at least
-10 ms after power-up before starting it.
+on `error`. The search takes about 1.4 s with a 175 ms gate. Wait at least 10 ms
+after power-up before starting it.
 
-**Power-up.** Ramp VDD and IREF together. With a supply ramp of 100 us or more
-at the fast, hot corner the power-on reset does not hold the regulated latch
-(R16, open), so the macro then starts with its bias filters in circuit. The
-start-up time above holds for a 1 us ramp.
+**Power-up.** Ramp VDD and IREF together. The power-on reset holds the regulated
+latch low on supply ramps of 10 us to 1 ms (the REG row above), and the figures
+above use a 1 us ramp. Slow ramps still leave the bias behind (R16, listed in
+`signoff/pending`). In an osc run with a 100 us ramp at ff_hot, made outside CI,
+REG set at 62 us with VDD at 1.23 V and IREF at 6.2 uA, and the NB filter then
+lagged the rest of the IREF ramp, so XI read 0.492 Vpp at 125 us, under the
+amplitude row's 0.5 Vpp. A release of the filters that waits for the bias itself
+is not built.

@@ -32,7 +32,7 @@ from `code` only after the trim.
 
 The window sets the count resolution. With a gate of 2^22 oscillator cycles
 (about 175 ms), one count is 0.24 ppm, which is small against the bank's step of
-about 2 to 3 ppm near 10 pF. The window is given in clk_ref cycles and the target is the
+about 1.7 to 2.9 ppm near 24 MHz. The window is given in clk_ref cycles and the target is the
 count that an oscillator exactly at 24 MHz would give over it:
 
     window = round(T_gate * f_ref)
@@ -51,10 +51,10 @@ a tester clock with a calibration of that order).
 
 1. Power the die, with VDD between 1.62 and 1.98 V and 10 uA into IREF, and the
    crystal fitted. The macro starts by itself. With the real crystal the
-   amplitude takes about 1 ms to grow and settle, and the bias filters relax
-   for about 1.2 ms after the regulated latch sets (both estimates in the
-   datasheet), so the tester waits at least 10 ms after the supply and IREF
-   are up. A search started earlier still gets full windows, because the logic
+   amplitude takes about 0.8 ms to grow and settle (an estimate in the
+   datasheet), and VSET returns to its set point through its 1.2 ms filter
+   after the detector's bypasses open, so the tester waits at least 10 ms
+   after the supply and IREF are up. A search started earlier still gets full windows, because the logic
    opens each gate only after clk_osc has answered, but the frequency moves
    while the amplitude and the bias settle.
 2. Hold `rst_n` low for at least two clk_ref cycles with clk_ref running and
@@ -83,13 +83,13 @@ a tester clock with a calibration of that order).
 ## Codes at the ends of the range
 
 The search ends normally at code 0 or 63 when the crystal is pulled outside the
-bank's span, which is 7 to 13 pF of effective load at the five sign-off
-corners. A part whose result is 0 or 63 and whose (count / target - 1) exceeds
-2 ppm can't be trimmed with its crystal and is rejected. By the crystal's
-pulling alone, the span moves the frequency from about +55 ppm (7 pF) to
--33 ppm (13 pF) against the 10 pF point, which covers crystal offsets of 25 ppm
-either way, and the `trim` bench runs the search on the model over those
-offsets.
+bank's span, which is about 7 to 13 pF of effective load at the five sign-off
+corners (the datasheet gives the figures). A part whose result is 0 or 63 and
+whose (count / target - 1) exceeds 2 ppm can't be trimmed with its crystal and
+is rejected. With a crystal that is exactly 24 MHz at 10 pF, the `model` bench
+finds +106 to +158 ppm at code 0 and -33 to -60 ppm at code 63 over the five
+corners, which covers crystal offsets of 25 ppm either way, and the `trim`
+bench runs the search on the model over those offsets.
 
 ## On error
 
