@@ -292,8 +292,10 @@ dg. Without a 2.4 MOhm path from nbb to the follower the benches read
 Both are in now. The first pull-up on ke was always on, and while the bypass
 conducts it fed IREF through xke: NB then sat 18 mV high after the release
 and the supply current at tt read 987 uA. It is gated by BYPASS now (880 uA).
-`mirror_supply` still lands single steps on another operating point (see
-`signoff/pending`).
+`mirror_supply` still lands single steps on another operating point, and
+in the CI run of that state `amp_loop` found no static operating point at
+ss_cold for ESR 20 Ohm, which it had found before; both are listed in
+`signoff/pending` and not traced yet.
 
 **Slow ramps still leave the bias behind** (open). With that reset, the osc
 deck with a 100 us ramp at ff_hot (outside CI, with the detector and core
