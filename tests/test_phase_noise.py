@@ -10,7 +10,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 SCRIPT = ROOT / "benches" / "phase_noise.py"
-CASE = ROOT / "tests" / "cases" / "phase_noise_run.log"
+CASE = ROOT / "tests" / "cases" / "phase_noise_points.txt"
 
 sys.path.insert(0, str(ROOT / "benches"))
 import phase_noise  # noqa: E402

@@ -182,8 +182,19 @@ def test_missing_run_fails(tmp_path):
 
 # osc runs of a sign-off run
 
-def test_osc_amplitudes():
-    points = plots.osc_amplitudes(CASES / "osc_runs")
+def osc_runs(folder):
+    """The osc run folders of a sign-off run, each with the post-processing log that osc_amplitudes reads."""
+    for line in (CASES / "osc_amplitudes.txt").read_text().splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        run, xi_vpp = line.split()
+        (folder / "osc" / run).mkdir(parents=True)
+        (folder / "osc" / run / "post.log").write_text(f"fout_mhz = 23.97\nxi_vpp = {xi_vpp}\nsettle_cycles = 306.5\n")
+    return folder
+
+
+def test_osc_amplitudes(tmp_path):
+    points = plots.osc_amplitudes(osc_runs(tmp_path))
     assert points[("tt", None)] == [(20.0, 0.7482), (80.0, 0.6092)]
     assert points[("ss_hot", None)] == [(20.0, 0.7988), (80.0, 0.6359)]
     assert points[("tt", 1.62)] == [(80.0, 0.6131)]
