@@ -35,7 +35,9 @@ cclk CLK 0 20f
 
 * Amplitude loop opened at the detector output, and the latch held in its
 * regulated state by sources on its output inverters, which at ff_hot the
-* operating point does not find by itself
+* operating point does not find by itself. The .ac runs look only at XI and
+* XO near 24 MHz, where the detector's hold capacitors and the latch hold
+* these nodes anyway, so the sources take away no load that those runs see.
 vdet xdut.vdet 0 dc {vdet_held}
 vreg xdut.reg 0 {vdd}
 vbyp xdut.bypass 0 0

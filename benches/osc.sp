@@ -92,7 +92,7 @@ echo "vset_error_mv = $&vset_error_mv"
 echo "nb_error_mv = $&nb_error_mv"
 echo "iref_headroom_v = $&iref_headroom_v"
 
-* The detector's gate-bias and VSET bypasses open about 25 us after REG.
+* The detector's gate-bias and VSET bypasses open about 8 us after REG.
 * Until they do, VSET is tied to the replica and the error above reads
 * near zero whether or not the bias has settled.
 meas tran track_end find v(xdut.xdet.track) at=25u
