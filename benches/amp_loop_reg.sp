@@ -1,5 +1,13 @@
 Aarxo regulator and mirror, VDET to core current, small signal over the regulated range
 
+* Operating points by source stepping, else by a 20 ms transient from rest
+* Gmin stepping fails first at most corners and takes about ten times as
+* long, so it is skipped. ngspice's transient fallback runs only 10 us by
+* default and keeps whatever the slow nodes have reached by then (REG's
+* delay line, the NB and VSET filters), and single points of the supply and
+* noise benches landed on those unsettled levels. 20 ms is many times the
+* slowest filter, VSET's 1.2 ms.
+
 * amp_loop.py reads amp_loop_reg_dc.txt and amp_loop_reg_ac_N.txt. The loop
 * is opened only by vshift, a noiseless DC source between the detector's VDET
 * and the regulator's input, and the mirror drives the regulated XO level.
@@ -34,6 +42,7 @@ vsense iout xo 0
 
 .control
 set num_threads=1
+optran 1 0 1 10u 20m 0
 set wr_singlescale
 set wr_vecnames
 

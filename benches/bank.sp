@@ -1,8 +1,12 @@
 Aarxo load bank, effective load between XI and XO over 64 codes
 
-* Source stepping alone finds this circuit's operating point. Gmin stepping
-* fails first at most corners and takes about ten times as long.
-.option gminsteps=0
+* Operating points by source stepping, else by a 20 ms transient from rest
+* Gmin stepping fails first at most corners and takes about ten times as
+* long, so it is skipped. ngspice's transient fallback runs only 10 us by
+* default and keeps whatever the slow nodes have reached by then (REG's
+* delay line, the NB and VSET filters), and single points of the supply and
+* noise benches landed on those unsettled levels. 20 ms is many times the
+* slowest filter, VSET's 1.2 ms.
 
 * The effective load moves with the core's current, and every corner
 * regulates somewhere between about 50 uA (ESR 20 Ohm) and 300 uA (ESR 80 Ohm).
@@ -56,6 +60,7 @@ iac XO XI dc 0 ac 1
 
 .control
 set num_threads=1
+optran 1 0 1 10u 20m 0
 set currents = ( 40 360 )
 op
 let vsup = v(vdd)

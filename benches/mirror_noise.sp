@@ -1,8 +1,12 @@
 Aarxo mirror output noise at 100 kHz over the regulated range, detector in circuit
 
-* Source stepping alone finds this circuit's operating point. Gmin stepping
-* fails first at most corners and takes about ten times as long.
-.option gminsteps=0
+* Operating points by source stepping, else by a 20 ms transient from rest
+* Gmin stepping fails first at most corners and takes about ten times as
+* long, so it is skipped. ngspice's transient fallback runs only 10 us by
+* default and keeps whatever the slow nodes have reached by then (REG's
+* delay line, the NB and VSET filters), and single points of the supply and
+* noise benches landed on those unsettled levels. 20 ms is many times the
+* slowest filter, VSET's 1.2 ms.
 
 * Reference, bias, detector, regulator and mirror. The amplitude loop is
 * opened only by vshift, a noiseless DC source between the detector's VDET
@@ -39,6 +43,7 @@ hsense sense 0 vsense 1
 
 .control
 set num_threads=1
+optran 1 0 1 10u 20m 0
 set width=400
 
 * Shift against output current

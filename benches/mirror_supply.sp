@@ -1,8 +1,12 @@
 Aarxo core current over the supply range at fixed regulator control
 
-* Source stepping alone finds this circuit's operating point. Gmin stepping
-* fails first at most corners and takes about ten times as long.
-.option gminsteps=0
+* Operating points by source stepping, else by a 20 ms transient from rest
+* Gmin stepping fails first at most corners and takes about ten times as
+* long, so it is skipped. ngspice's transient fallback runs only 10 us by
+* default and keeps whatever the slow nodes have reached by then (REG's
+* delay line, the NB and VSET filters), and single points of the supply and
+* noise benches landed on those unsettled levels. 20 ms is many times the
+* slowest filter, VSET's 1.2 ms.
 
 * Reference, bias, detector, regulator and mirror, with the mirror's output
 * held at the regulated XO level. The regulator's input is held at a fixed
@@ -39,6 +43,7 @@ vxi xi 0 dc {xo_level}
 
 .control
 set num_threads=1
+optran 1 0 1 10u 20m 0
 
 * Control offset for each current, at the corner's own supply
 set targets = ( 40 100 200 360 )

@@ -17,9 +17,13 @@ Aarxo phase noise at 10 kHz, an estimate from .noise at the regulated point
 *   the core current's noise at 10 kHz, detector, reference and mirror
 *     included,
 * and benches/phase_noise.py turns them into the Leeson-form figure.
-* Source stepping alone finds this circuit's operating point. Gmin stepping
-* fails first at most corners and takes about ten times as long.
-.option gminsteps=0
+* Operating points by source stepping, else by a 20 ms transient from rest
+* Gmin stepping fails first at most corners and takes about ten times as
+* long, so it is skipped. ngspice's transient fallback runs only 10 us by
+* default and keeps whatever the slow nodes have reached by then (REG's
+* delay line, the NB and VSET filters), and single points of the supply and
+* noise benches landed on those unsettled levels. 20 ms is many times the
+* slowest filter, VSET's 1.2 ms.
 
 .param esr=80
 .param c0x=2p
@@ -90,6 +94,7 @@ iac XO xr dc 0 ac 1
 
 .control
 set num_threads=1
+optran 1 0 1 10u 20m 0
 set width=400
 
 * Shift against core current

@@ -1,8 +1,12 @@
 Aarxo negative resistance at the start-up operating point, 24 MHz
 
-* Source stepping alone finds this circuit's operating point. Gmin stepping
-* fails first at most corners and takes about ten times as long.
-.option gminsteps=0
+* Operating points by source stepping, else by a 20 ms transient from rest
+* Gmin stepping fails first at most corners and takes about ten times as
+* long, so it is skipped. ngspice's transient fallback runs only 10 us by
+* default and keeps whatever the slow nodes have reached by then (REG's
+* delay line, the NB and VSET filters), and single points of the supply and
+* noise benches landed on those unsettled levels. 20 ms is many times the
+* slowest filter, VSET's 1.2 ms.
 
 * The crystal's shunt capacitance stays in place; its motional arm is left out.
 .param c0x=2p
@@ -46,6 +50,7 @@ iac XO XI dc 0 ac 1
 
 .control
 set num_threads=1
+optran 1 0 1 10u 20m 0
 
 * With no swing the detector holds the regulator at its full tail, which is
 * the start-up current.

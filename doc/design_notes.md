@@ -325,6 +325,26 @@ the transistors by 1.45 ppm at tt against 0.07 ppm, so some of its runs found
 another operating point (the squarer's Schmitt trigger is bistable with no
 swing, which is the likely one; not traced further).
 
+**Operating points from an unsettled fallback** (`mirror_supply`,
+`amp_loop`, and the noise, bank and phase-noise benches). Where source
+stepping failed, ngspice fell back to a transient from rest that runs 10 us
+by default and keeps what every node has reached by then as the operating
+point, with no Newton solve after it. REG's delay line (about 30 us), the NB
+filter (65 us) and the VSET filter (1.2 ms) were then far from their levels:
+at tt one supply step of `mirror_supply` found the delay line at 0.67 V
+under a 1.71 V REG, the detector half released, and 2.8% less core current,
+and the next operating points started from that state. This, and not a
+node of the circuit, was the single-step flips of `mirror_supply` (6.2% at
+tt, 6.3% at ss_hot in the clean-clone CI run of 6de7ca0) and the missing
+static operating point of `amp_loop` at ss_cold. The decks that take
+operating points of the macro now run the fallback for 20 ms
+(`optran 1 0 1 10u 20m 0`). With that, `signoff sim` at the five corners
+read `mirror_supply` 0.24 to 0.49% and `mirror_noise` 43.4 to 49.6 pA/rtHz
+(unchanged), and `amp_loop` at ss_cold 77.2 deg (scaled crystal) and
+83.0 deg (real crystal). The earlier trials of the floating nodes at 125 C
+and of the half-VDD supply detector ran with the short fallback, so the
+large factors seen there may partly be this effect.
+
 ## Layout
 
 **MIM size clamped.** Magic's MIM generator caps a side at 30 um, so xc9 came
