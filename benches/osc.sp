@@ -64,7 +64,12 @@ save v(IREF) v(xdut.nb) v(xdut.xdet.vsr) v(xdut.xdet.track)
 * plates of the bits that code 32 leaves off
 save v(xdut.xbankxi.p0) v(xdut.xbankxi.p1) v(xdut.xbankxi.p2) v(xdut.xbankxi.p3) v(xdut.xbankxi.p4)
 save v(xdut.xbankxo.p0) v(xdut.xbankxo.p1) v(xdut.xbankxo.p2) v(xdut.xbankxo.p3) v(xdut.xbankxo.p4)
-tran 0.5n 25u 0 0.5n
+* Steps of at most 1 ns, about 40 a cycle
+* Against 0.5 ns at tt, the amplitude moved 0.05%, the start-up 0.2 cycles
+* and VSET's error 0.16 mV, while the trapezoidal rule's phase error lowered
+* the clock by 0.13% and the duty cycle moved 0.9 points; the run takes a
+* third less time.
+tran 1n 25u 0 1n
 
 * Operating points at power-up and in regulation
 meas tran vdet_powerup find v(xdut.vdet) at=2u
