@@ -49,7 +49,7 @@ set width=400
 * Shift against output current
 * The range holds every corner's regulated current with margin, 50 uA at
 * ESR 20 up to about 320 uA at ESR 80 at ss.
-dc vshift -0.6 0.6 0.01
+dc vshift -0.5 0 0.005
 let iout_ua = 1e6*i(vsense)
 meas dc shift_40 when iout_ua=40 cross=1
 meas dc shift_70 when iout_ua=70 cross=1
@@ -61,9 +61,16 @@ meas dc shift_340 when iout_ua=340 cross=1
 set shifts = ( $&shift_40 $&shift_70 $&shift_110 $&shift_160 $&shift_220 $&shift_290 $&shift_340 )
 
 * Noise at each point, keeping the worst
+* Each operating point must carry its target current, or the sweep's
+* crossing and the point's own solution disagree.
+set targets = ( 40 70 110 160 220 290 340 )
+set point = 0
 set worst_pa = 0
 set worst_shift = 0
 foreach shift $shifts
+  let point = $point + 1
+  set point = $&point
+  set target = $targets[$point]
   alter vshift dc = $shift
   op
   let regulated = v(reg) gt 0.5*v(vdd) and v(bypass) lt 0.5*v(vdd)
@@ -73,6 +80,11 @@ foreach shift $shifts
   end
   let point_ua = 1e6*i(vsense)
   set point_ua = $&point_ua
+  let miss = abs(point_ua/$target - 1)
+  if miss > 0.01
+    echo "error: the operating point at shift $shift carries $point_ua uA against $target uA"
+    quit 1
+  end
   noise v(sense) vxi dec 1 100k 100k 1
   let point_pa = 1e12*onoise_spectrum
   set point_pa = $&point_pa

@@ -372,6 +372,12 @@ parallel fingers joined again (`layout/merge_fingers.py`), which ran within
 1.6 V only, so at 1.98 V the compliance measure found nothing and voided the
 whole run. It now sweeps to the supply.
 
+**Noise points off their current.** `mirror_noise` takes each point's
+control level from a DC sweep and then solves the point again for its noise.
+With 10 mV steps the 70 uA point landed at 68.2 uA at tt, so the bench now
+stops when a point misses its current by more than 1%, and sweeps 0 to
+-0.5 V in 5 mV steps, which put every point within 0.2% at the five corners.
+
 ## Bank step (R1)
 
 The step row asks for at most 0.12 pF of effective load per code, while the
