@@ -165,6 +165,32 @@ ff_hot and 360 uA (12.80 pF with the old units, 13.09 pF with the new), with
 code 0 at ss_hot at 6.95 pF (`bank`, schematic bank, extracted core). The
 step row, already out of reach, reads 0.194 pF at ss_cold in the clean-clone CI run.
 
+**Code 63 at 12.98 pF at ff_hot after the core's 50 kOhm bias** (`bank`,
+360 uA). Code 0 is highest with the core at 40 uA and code 63 lowest at
+360 uA, where the core takes 0.72 pF off code 63 at ff_hot. At ss_hot and
+40 uA, code 0 sees on XI the fixed 11.88 pF, the detector's 2.72 pF and the
+squarer's 0.08 pF, on XO the mirror's 0.32 pF, and on each pin 0.21 pF from
+the off bank, of which the switches give 0.145 pF and the plate strings
+0.07 pF. The off bank is the only part of code 0 besides the fixed load
+that the bank and pin-load cells set, and it is small. Switches of twice
+the width took the bank's loss at code 63 from 20 to 10 uS per pin and
+raised code 63 at ff_hot by 0.04 pF, but code 0 there by 0.07 pF, so the
+switches stay. Capacitance moved from the fixed load into the units
+instead, each trial first on the bank deck cut down to codes 0 and 63 with
+VDET held at the bench's levels:
+
+| Attempt | Unit, pin plate | Code 63 at ff_hot | Code 0 at ss_hot | Largest step |
+|---|---|---|---|---|
+| before | 12.0 um, 18.0 um | 12.98 pF | 6.92 pF | 0.197 pF (ss_cold) |
+| 1 | 12.12 um, 17.95 um | 13.12 pF | 6.89 pF | not run (about 0.201 pF by area) |
+| 2 | 12.15 um, 17.9 um | 13.13 pF | 6.86 pF | 0.203 pF (ss_cold) |
+
+Attempt 2 is kept, since it leaves about the same margin at both ends. The
+`bank` bench at the five corners reads code 63 at least 13.13 pF (ff_hot)
+and code 0 at most 6.86 pF (ss_hot). The step grows with the unit area, by
+2.5%. At the ss_rc_low crossing (ss devices, low capacitors) code 63 reads
+12.98 pF, still 0.02 pF short.
+
 ## Detector noise (R15)
 
 **606 pA/rtHz at tt with the detector in the noise bench.** Once the bench
