@@ -27,7 +27,7 @@ cclk CLK 0 20f
 
 .control
 set num_threads=1
-save v(vdd) v(level) v(xdut.reg)
+save v(vdd) v(level) v(xdut.reg) v(xdut.xreg.hold)
 
 * 10 us, 100 us and 1 ms ramps
 * Each run goes on 10 us past the end of its ramp, which covers the release
@@ -56,6 +56,16 @@ foreach ramp 10u 100u 1m
     let reg_worst = 1e9
   end
   echo "reg_end_$ramp = $&reg_at_end"
+
+  * the reset still holds when the ramp ends, whatever its length
+  let hold_at_end = 1e9
+  meas tran hold_at_end find v(xdut.xreg.hold) at=$ramp
+  if hold_at_end > 1e3
+    echo "error: no hold level at the end of the $ramp ramp"
+  else
+    let hold_share = hold_at_end/vdd_at_end
+    echo "hold_end_$ramp = $&hold_share"
+  end
   if reg_at_end > reg_worst
     let reg_worst = reg_at_end
   end

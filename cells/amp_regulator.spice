@@ -84,10 +84,11 @@ xbyp BYPASS qdb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 * Power-on reset
 * While hold is high, xrr holds q low, xrb holds qb high and arm
 * keeps set away from the latch. hold is pinned to VDD until the supply
-* detector trips, then falls at about 0.25 uA, a copy of IREF, through
-* 1 pF, which releases the latch about 4 us after the supply at tt.
-* The hold-off therefore starts only once the supply and the bias are up,
-* and lasts long enough for NB and the set-point replica to settle.
+* detector trips and the supply has stopped rising, then falls at about
+* 0.25 uA, a copy of IREF, through 1 pF, which releases the latch about
+* 4 us later at tt. The hold-off therefore starts only once the supply and
+* the bias are up, and lasts long enough for NB and the set-point replica
+* to settle.
 xrr q hold VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrb qb arm VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
@@ -116,5 +117,40 @@ xch VDD hold sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * long devices keep the crowbar current small while hold falls slowly
 xan arm hold VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xap arm hold VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Supply ramp detector
+* Holds hold at VDD while the supply still rises, until the latch first sets.
+* xrs carries the current of the 5 pF on rs, C dVDD/dt, and a quarter of it
+* charges a log-domain filter (xrf, 10 pF) whose diode current falls back only
+* slowly once the ramp ends. ramp stays high while the whole sense current
+* exceeds the filter's. After the ramp both decay as C nVt/t, the sense twice
+* as fast, so the release follows the end of the ramp by a share of its
+* length: 0.4 to 1.6 us after a 1 us ramp, 42 to 53 us after 1 ms. A fixed
+* threshold current would let go about 40 us late after every ramp, fast
+* ones included, since the sense node must still move by nVt.
+xrs rs rs VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xcrs rs VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xrc1 rf rs VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrc2 ramp rs VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrf rf rf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xro ramp rf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The filter capacitor returns to rr, a diode fed from VDD that comes up at
+* a few tenths of a volt and drags rf up with it. Charged from zero by a few
+* nA, rf was still far below its level at the end of slow ramps. Returned
+* to NB, it drew the filter's decay current through NB's 2.4 MOhm after the
+* release and left NB 8.6 mV off the diode at tt.
+xrr1 VDD rr1 VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrr2 rr1 rr VSS sky130_fd_pr__res_high_po w=0.35 l=250
+xrd rr rr VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcrf1 rf rr sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcrf2 rf rr sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* off device, twice xrc2's leakage, so that ramp rests low with no ramp
+xrl rf VDD VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xrq ramp q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrin ramp_n ramp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrip ramp_n ramp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* hold pinned while the ramp goes on and q is still low
+xhp1 hp ramp_n VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xhp2 hold q hp VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends amp_regulator
