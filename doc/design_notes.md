@@ -297,15 +297,70 @@ in the CI run of that state `amp_loop` found no static operating point at
 ss_cold for ESR 20 Ohm, which it had found before; both are listed in
 `signoff/pending` and not traced yet.
 
-**Slow ramps still leave the bias behind** (open). With that reset, the osc
-deck with a 100 us ramp at ff_hot (outside CI, with the detector and core
-changes of R17) set REG at 62 us, with VDD at 1.23 V and IREF at 6.2 uA.
-REG is right there, since the crystal does swing, but BYPASS follows it and
-the NB filter then lags the rest of the IREF ramp: at 125 us NB was 53 mV
-from the diode, VSET 67 mV from the replica, and XI at 0.492 Vpp. No supply
-level below 1.62 V at every corner marks the end of a ramped IREF, so the
-filters need a release that waits for the bias itself (a comparator of NB
-against the diode, for example). Not built.
+**Slow ramps left the bias behind.** With that reset, the osc deck with a
+100 us ramp at ff_hot (outside CI, with the detector and core changes of R17)
+set REG at 62 us, with VDD at 1.23 V and IREF at 6.2 uA. REG was right there,
+since the crystal does swing, but BYPASS followed it and the NB filter then
+lagged the rest of the IREF ramp: at 125 us NB was 53 mV from the diode, VSET
+67 mV from the replica, and XI at 0.492 Vpp. No supply level below 1.62 V
+marks the end of the ramp at every corner, so the reset now waits for the
+ramp itself to end.
+
+A ramp detector in `amp_regulator` keeps hold at VDD while the supply still
+rises, and only until the latch first sets, so that ripple or a supply step
+in regulation can never reset the latch. A PMOS diode (xrs) carries the
+current of 5 pF, C dVDD/dt, and a quarter of it charges a log-domain filter,
+an NMOS diode with 10 pF on its gate. The detector holds while the whole
+sense current exceeds the filter's. After the ramp both decay as C nVt/t, the
+sense twice as fast, so the release follows the end of the ramp by a share of
+its length. A fixed threshold, as first proposed (C dVDD/dt against a copy of
+IREF of a few nA), was not built: by a hand estimate its sense node needs
+C nVt/I, about 40 us at a 2:1 margin on the 1 ms ramp, to let go after every
+ramp, the 1 us ramp of the osc bench included, where REG sets at 8.3 us and
+start-up needs 379 of its 500 cycles at ss_hot. Attempts, each a deck of the
+detector alone at the five corners through `signoff sim`, outside CI:
+
+| Attempt | Change | Result |
+|---|---|---|
+| 1 | LVT sense, filter capacitor to VSS | the filter, charged from zero, lagged: released 12 us after the 1 us ramp at tt and not within 21 us at ss_cold; at ff_hot it still held 1 ms after the 1 ms ramp, kept high by the leakage of the LVT comparison copy |
+| 2 | regular devices, a copy of IREF meant as 2 nA into the filter | the copy gave 17 nA at tt and 27 nA at ss_cold; still charging the filter from zero, it held 20 us after 1 us ramps, and with the capacitor returned as in attempt 3 it let go in the middle of 1 ms ramps |
+| 3 | as 2 without the copy, the filter capacitor returned to a diode on a copy of NB's current | the diode came up near the supply detector's trip (0.8 to 1.1 V) and dragged the filter along, so the detector let go there on 1 ms ramps |
+| 4 | filter capacitor returned to NB, an off PMOS of twice the comparison copy's leakage into the filter so that the detector rests low | held through every ramp (with LVT sense devices the leakage device let go in the middle of slow ramps at ff_hot and ss_hot); in the macro the filter's decay current flowed through NB's 2.4 MOhm, and NB sat 8.6 mV from the diode at 25 us (osc, tt) |
+| 5 | as 4, the capacitor returned to rr, a diode fed by 500 kOhm from VDD | kept: released 0.4 to 1.6 us after 1 us ramps, 6.7 to 7.8 us after 100 us and 42 to 53 us after 1 ms, and high before the supply detector trips at every corner |
+
+The hold-off and the BYPASS delay then follow as before. With attempt 5 the
+osc deck with the 100 us ramp at ff_hot, run to 250 us with its figures over
+the last 2 us (outside CI), gave:
+
+| Event or figure | Value |
+|---|---|
+| detector released | 107.2 us |
+| REG set | 110.1 us, VDD at 1.98 V |
+| BYPASS, detector bypasses open | 112.3 us, 120.0 us |
+| NB less the diode | 0.14 mV |
+| VSET less the replica | 5.5 mV (7.9 mV and 6.8 mV at 25 us after a 1 us ramp, tt and ff_hot) |
+| XI at the end | 0.661 Vpp (0.366 Vpp at 61 us, 0.701 Vpp at 101 us) |
+| supply current | 889 uA |
+
+VSET's remaining error is the release step of R17 (`settled_vset`), as after
+a 1 us ramp. The same run with a 1 ms ramp would take about 2.5 hours and was
+not made. `power_up` now also prints hold at the end of each ramp as a share
+of VDD.
+
+`mirror_noise` read 45.6 pA/rtHz at tt and 47.4 at ss_hot with the detector
+in. `mirror_supply` gave no figure at either corner, since the latch left its
+regulated state. Source stepping fails at some of the bench's supply steps
+(6 of 52 at tt, 7 before the detector), and ngspice then takes the operating
+point from a 10 us transient, which starts the supply as a step from whatever
+state the failed stepping left. In such a point at tt, 200 uA and 1.71 V,
+rf sat at 0.27 V while rs still carried current at 0.78 V of VSG, so ramp and
+hold were high and q low. Our reading is that rr was already up when the
+transient began, so nothing dragged the filter up and it charged from zero. Before the detector, the same fallbacks kept the latch but landed
+on the other operating points behind the bench's 6.2% at tt. A sink of a few
+nA on ramp, from a diode fed like rr, would settle ramp low in any operating
+point. Tried in the detector alone (2 to 6 nA over the corners, with rr's
+diode widened to make it), it let go in the middle of 1 ms ramps at ff_cold
+and ff_hot and was not kept.
 
 **Latch state lost in the supply sweep** (`mirror_supply`, ss_cold). One
 continuous DC sweep found the latch's other state at 1.98 V and read 3.3%.
