@@ -248,6 +248,7 @@ each a 60 us run at tt and then the osc bench at the five corners:
 | 2 | as 1, core bias resistor 50 kOhm, so XI's DC level settles before the release | 1.3 to 20 mV over the corners and both ESRs, amplitude unchanged by the release |
 | 3 | as 2, bypass resistor 220 kOhm instead of 22 kOhm, to take its load off XI | dg held 90 mV below VBD by the slide current, 0.46 Vpp at tt; dropped |
 | 4 | as 2, release 8 us after REG, for margin at ss_hot | 4.7 to 11 mV at ESR 80 Ohm over the five corners (osc bench, schematic) |
+| 5 | as 4, the release gates squared up by three more inverters, so that they switch within a few ns instead of about 0.5 us | 0.008 to 7.95 mV over the five corners and both ESRs, 5 of 10 above 3 mV (osc bench, schematic) |
 
 **Bypass return slow at power-up** (`power_up`, fs_hot in `make crossings`).
 With a 5 uA tail the follower slewed its 50 pF load at 0.1 V/us, so on the
@@ -264,6 +265,39 @@ the replica by that step and returns through its 1.2 ms filter, while dg
 returns to VBD through 400 us. The `settled_vset` row reads that departure
 and stays listed as unmet. The release step's effect on the swing over the
 following millisecond was estimated (under a fifth of the step), not run.
+
+**Release step on dg** (R17, `settled_vset`). We took the osc deck to 60 us
+(outside CI) at tt with ESR 80 Ohm and at ss_cold with ESR 20 Ohm, and
+averaged dg, XI, pk and VSET over whole cycles around the release. At tt
+the step came almost entirely within the release edge, and under 1 mV
+followed it over the next 40 us. The steps across the release:
+
+| Run | dg less VBD | Coupling capacitor (dg less XI) | XI's DC level | VSET less replica at 60 us |
+|---|---|---|---|---|
+| tt, ESR 80, attempt 4 | -12 mV | -5.3 mV during the 0.5 us edge | -6.4 mV | -7.7 mV |
+| ss_cold, ESR 20, attempt 4 | -35 mV | -16.5 mV | -20 mV | -17.7 mV |
+| tt, ESR 80, attempt 5 | -7 mV | -2.3 mV | -6.5 mV | -5.3 mV |
+| ss_cold, ESR 20, attempt 5 | -15 mV | +2.5 mV | -19 mV, most of it in the 2 us after the edge | -4.0 mV |
+
+With the slow edge the capacitor lost charge through the half of the gate
+that stayed on, which is what attempt 5 removed. Two causes remain. First, a
+sharp release leaves the capacitor at the voltage it has at that instant, and
+with about 13 uA of the swing in the 22 kOhm (tt) that voltage ripples by
+2.8 mV either way over a cycle, so the step now depends on the phase of the
+release and changes sign between corners. Second, XI's DC level falls when
+the bypass's load goes, because the core needs less current for the same
+swing, and at ss_cold it was still sliding when the bypass opened.
+
+Releasing the VSET bypass a few us after dg's would start the figure from
+zero, but it was not built. Until VSET is released, the loop holds VDET,
+which carries dg's step, against the replica, so the swing moves by the
+whole step and comes back only as dg and VSET settle over the next
+millisecond. With the common release it moves by under a fifth of the step.
+The next candidate is the 22 kOhm path split into two equal halves, one
+released on a rising and one on a falling crossing of XI. The ripple has
+opposite signs at the two crossings for any threshold, so the two errors
+cancel. A bypass whose far end carries the swing would take both the ripple
+and the load step away. Neither is built yet.
 
 **Slow ramps set REG early.** The osc deck with a 100 us supply ramp and a
 125 us window at ff_hot (outside CI) set REG at 44 us with VDD near 0.87 V,
