@@ -169,18 +169,19 @@ the mirror extracted from their layouts.
      - critical
      - REG followed VDD by leakage on supply ramps of 55 us or more at ff_hot,
        so both bypasses opened with no swing.
-     - A power-on reset (a supply-level detector and a hold-off from IREF)
-       holds the latch, whose rest state is REG low, until the supply and
-       the bias are up, and the latch sets only when the VSET side carries
-       half of the tail, which it never does with no swing.
+     - A power-on reset (a supply-level detector, a supply-ramp detector
+       and a hold-off from IREF) holds the latch, whose rest state is REG
+       low, until the supply has stopped rising and the bias is up, and the
+       latch sets only when the VSET side carries half of the tail, which it
+       never does with no swing.
      - ``power_up_reg``: REG after 10 us, 100 us and 1 ms ramps with IREF
        ramped along, no crystal, every corner; one osc run with a 100 us ramp
        at ff_hot outside CI
-     - fixed for the latch: ``power_up_reg`` met at the five corners and at
-       the eight crossings with no crystal. Open, listed (``r16:slow_ramp``):
-       the osc run with a 100 us ramp at ff_hot sets REG at 1.23 V, and the
-       NB filter then lags the rest of the IREF ramp (53 mV at 125 us, XI at
-       0.492 Vpp)
+     - fixed: ``power_up_reg`` met at the five corners. The osc run with a
+       100 us ramp at ff_hot, run to 250 us outside CI, set REG at 110 us
+       with VDD at 1.98 V and ended with NB 0.14 mV from the diode and XI at
+       0.661 Vpp (``doc/design_notes.md``). The 1 ms ramp was run by
+       ``power_up`` with no crystal, not by osc
    * - R17
      - critical
      - The NB bypass was 470 kOhm at ss_cold, and REG froze VSET before NB

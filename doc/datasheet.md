@@ -272,10 +272,7 @@ on `error`. The search takes about 1.4 s with a 175 ms gate. Wait at least 10 ms
 after power-up before starting it.
 
 **Power-up.** Ramp VDD and IREF together. The power-on reset holds the regulated
-latch low on supply ramps of 10 us to 1 ms (the REG row above), and the figures
-above use a 1 us ramp. Slow ramps still leave the bias behind (R16, listed in
-`signoff/pending`). In an osc run with a 100 us ramp at ff_hot, made outside CI,
-REG set at 62 us with VDD at 1.23 V and IREF at 6.2 uA, and the NB filter then
-lagged the rest of the IREF ramp, so XI read 0.492 Vpp at 125 us, under the
-amplitude row's 0.5 Vpp. A release of the filters that waits for the bias itself
-is not built.
+latch low while the supply still rises, on ramps of 10 us to 1 ms (the REG row
+above), and the figures above use a 1 us ramp. In an osc run with a 100 us ramp
+at ff_hot, made outside CI and run to 250 us, REG set at 110 us with VDD at
+1.98 V, and at the end NB sat 0.14 mV from the diode and XI swung 0.661 Vpp.
