@@ -34,6 +34,18 @@ xp10 at W=800, L=0.35 fit both.
 put 2 pF of gate on n3 and lowered that pole. 2 pF of MIM on n9 makes n9 the
 dominant pole again (80 degrees).
 
+**Booster at its floor at sf_cold** (open, `make crossings`). With slow NMOS
+and fast PMOS at -40 C and 1.62 V, IIN sits 0.55 V below VDD, the booster
+pair's VGS is 0.75 V, so its tail sits at 0.33 V, and xp10 needs about 0.71 V
+of VSG even at 360 uA of output. n9 then rests 0.05 to 0.07 V above the tail,
+the pair's driven side is in triode, and n3 stands 38 mV above IIN at 360 uA
+(the regulated range is covered, not only the 1 mA start-up current). An
+operating point of the mirror alone (mirror_loops deck, outside CI) with
+xp10's body on its source instead of VDD lifted n9 to 0.46 V and brought n3
+within 14 mV of IIN at 360 uA, still short of saturation. A booster with a
+PMOS pair, whose output can swing low, would fit, and means redrawing the
+mirror. Not built.
+
 ## Pin load
 
 **Varactor pin load voids every run.** The fixed load was first a bank of
