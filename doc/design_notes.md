@@ -287,6 +287,7 @@ each a 60 us run at tt and then the osc bench at the five corners:
 | 3 | as 2, bypass resistor 220 kOhm instead of 22 kOhm, to take its load off XI | dg held 90 mV below VBD by the slide current, 0.46 Vpp at tt; dropped |
 | 4 | as 2, release 8 us after REG, for margin at ss_hot | 4.7 to 11 mV at ESR 80 Ohm over the five corners (osc bench, schematic) |
 | 5 | as 4, the release gates squared up by three more inverters, so that they switch within a few ns instead of about 0.5 us | 0.008 to 7.95 mV over the five corners and both ESRs, 5 of 10 above 3 mV (osc bench, schematic) |
+| 6 | as 5, the 22 kOhm path split into two 44 kOhm halves, released on the next rising and the next falling crossing of dg | 0.79 to 6.25 mV over the five corners and both ESRs, 4 of 10 above 3 mV (osc bench, schematic, 0.5 ns steps); the capacitor's step is gone, XI's DC slide after the release is not; not kept |
 
 **Bypass return slow at power-up** (`power_up`, fs_hot in `make crossings`).
 With a 5 uA tail the follower slewed its 50 pF load at 0.1 V/us, so on the
@@ -335,7 +336,33 @@ The next candidate is the 22 kOhm path split into two equal halves, one
 released on a rising and one on a falling crossing of XI. The ripple has
 opposite signs at the two crossings for any threshold, so the two errors
 cancel. A bypass whose far end carries the swing would take both the ripple
-and the load step away. Neither is built yet.
+and the load step away.
+
+**Split release** (attempt 6, not kept). Each half of the bypass had its
+own gate on dg, held closed after track fell by a standard-cell flip-flop
+until it sampled track on an edge of a small squarer on dg: one half opened
+on the next rising crossing and the other on the next falling one. A reset
+from track delayed by about 0.4 us opened both halves with no swing and
+gave a static operating point a single flip-flop state (without it one
+`mirror_noise` point landed at 69.2 uA against 70). In the 60 us deck the
+capacitor's step fell to 1 or 2 mV, and XI's DC level then kept falling
+for several us after the bypass's load went (3.9 mV, then 5.2 mV more at
+tt, ESR 80; 7.2 mV, then 10.1 mV more at ff_cold, ESR 20), taking dg, pk and
+VSET along. The osc bench (schematic, 0.5 ns steps) read:
+
+| ESR | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| 80 Ohm | 3.05 mV | 0.79 mV | 1.25 mV | 2.56 mV | 3.86 mV |
+| 20 Ohm | 2.89 mV | 6.25 mV | 2.12 mV | 3.16 mV | 2.59 mV |
+
+`mirror_noise` (45.6 and 49.6 pA/rtHz at tt and ff_hot), `power_up` and
+`amp_loop` at tt were unchanged. The split takes the release's phase out of
+the figure but leaves the slide, which is now the larger part, and it puts
+two flip-flops and a squarer on the detector's most sensitive node, so it
+was not kept. Only a bypass whose far end carries the swing, so that it
+draws no swing current, would remove the slide. Not built. Releasing VSET a
+few us after dg would leave little of the window at ss_hot, where REG
+rises at 10.7 us.
 
 **Slow ramps set REG early.** The osc deck with a 100 us supply ramp and a
 125 us window at ff_hot (outside CI) set REG at 44 us with VDD near 0.87 V,
