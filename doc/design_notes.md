@@ -499,6 +499,18 @@ read `mirror_supply` 0.24 to 0.49% and `mirror_noise` 43.4 to 49.6 pA/rtHz
 and of the half-VDD supply detector ran with the short fallback, so the
 large factors seen there may partly be this effect.
 
+The supply-ramp detector (R16) brought new nodes that leakage alone defines
+once the latch has set (rs, rf and hp in `amp_regulator`), and source
+stepping then failed on most operating points of the bank bench at tt: 95
+fallbacks at 360 uA, about 10 s each, and 1320 s for the run against 444 s
+at ff_cold. Parking the three nodes when the latch has set let source
+stepping find every bank point at tt again (8 fallbacks), but the fallback
+that was left at `mirror_supply`, ff_cold, 40 uA and 1.62 V then ended with
+the latch still held: after a supply step from rest the fallback transient
+left the detector ramping, where a transient of the same step (10 ns, outside
+CI) released the reset within 20 us at tt, ff_cold and ff_hot. The parking
+was taken out again, and the bank bench stays slow at tt.
+
 ## Layout
 
 **MIM size clamped.** Magic's MIM generator caps a side at 30 um, so xc9 came
