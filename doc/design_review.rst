@@ -194,9 +194,13 @@ the mirror extracted from their layouts.
      - ``settled_nb``, ``settled_vset`` and ``detector_released`` on osc at
        every corner
      - open, listed: ``detector_released`` and ``settled_nb`` met at every
-       corner, ``settled_vset`` not: the release steps dg, and VSET follows
-       the step through pk by design and sits 4.7 to 11 mV from the replica
-       at the end of the window
+       corner, ``settled_vset`` not. The release gates now switch within a
+       few ns, and VSET still sits up to about 8 mV from the replica at the
+       end of the window at ESR 20 Ohm, partly by the phase of the release
+       against the swing and partly because XI's DC level keeps falling for
+       several us once the bypass's load goes. Six attempts in
+       ``doc/design_notes.md``; a split release on opposite crossings of
+       the swing was tried and not kept
    * - R18
      - major
      - The IREF pin sat near 1.4 V (1.5 V at ss_cold) on a 1.62 V supply, so
