@@ -61,8 +61,7 @@ meas dc shift_340 when iout_ua=340 cross=1
 set shifts = ( $&shift_40 $&shift_70 $&shift_110 $&shift_160 $&shift_220 $&shift_290 $&shift_340 )
 
 * Noise at each point, keeping the worst
-* Each operating point must carry its target current, or the sweep's
-* crossing and the point's own solution disagree.
+* Each operating point must carry its target current within 1%.
 set targets = ( 40 70 110 160 220 290 340 )
 set point = 0
 set worst_pa = 0
@@ -71,27 +70,50 @@ foreach shift $shifts
   let point = $point + 1
   set point = $&point
   set target = $targets[$point]
-  alter vshift dc = $shift
+  set here = $shift
+  alter vshift dc = $here
   op
   let regulated = v(reg) gt 0.5*v(vdd) and v(bypass) lt 0.5*v(vdd)
   if regulated = 0
-    echo "error: the latch is not in its regulated state at shift $shift"
+    echo "error: the latch is not in its regulated state at shift $here"
     quit 1
   end
   let point_ua = 1e6*i(vsense)
-  set point_ua = $&point_ua
   let miss = abs(point_ua/$target - 1)
+
+  * A fresh operating point can sit about a millivolt of VSET away from the
+  * sweep's, a percent of the current, so a point that misses is moved once
+  * along its local slope before it is judged.
   if miss > 0.01
-    echo "error: the operating point at shift $shift carries $point_ua uA against $target uA"
+    set first_ua = $&point_ua
+    let probe = $here + 0.002
+    alter vshift dc = $&probe
+    op
+    let slope = (1e6*i(vsense) - $first_ua)/0.002
+    let moved = $here + ($target - $first_ua)/slope
+    set here = $&moved
+    alter vshift dc = $here
+    op
+    let regulated = v(reg) gt 0.5*v(vdd) and v(bypass) lt 0.5*v(vdd)
+    if regulated = 0
+      echo "error: the latch is not in its regulated state at shift $here"
+      quit 1
+    end
+    let point_ua = 1e6*i(vsense)
+    let miss = abs(point_ua/$target - 1)
+  end
+  set point_ua = $&point_ua
+  if miss > 0.01
+    echo "error: the operating point at shift $here carries $point_ua uA against $target uA"
     quit 1
   end
   noise v(sense) vxi dec 1 100k 100k 1
   let point_pa = 1e12*onoise_spectrum
   set point_pa = $&point_pa
-  echo "point: shift $shift V, iout $point_ua uA, $point_pa pA/rtHz"
+  echo "point: shift $here V, iout $point_ua uA, $point_pa pA/rtHz"
   if $point_pa gt $worst_pa
     set worst_pa = $point_pa
-    set worst_shift = $shift
+    set worst_shift = $here
   end
 end
 

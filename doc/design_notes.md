@@ -543,6 +543,12 @@ control level from a DC sweep and then solves the point again for its noise.
 With 10 mV steps the 70 uA point landed at 68.2 uA at tt, so the bench now
 stops when a point misses its current by more than 1%, and sweeps 0 to
 -0.5 V in 5 mV steps, which put every point within 0.2% at the five corners.
+After the detector's release gates were squared up, the clean-clone CI run
+of 0ed66c6 stopped there at tt: the 110 uA point solved to 108.5 uA, because
+a fresh operating point can sit about a millivolt of VSET away from the
+sweep's. A point that misses is now moved once along its local slope before
+it is judged, and the five corners then read 43.5 to 49.6 pA/rtHz with every
+point within 0.1% of its current (`signoff sim`, outside CI).
 
 ## Bank step (R1)
 
