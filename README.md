@@ -81,37 +81,37 @@ configurations judge the extracted core and mirror alone.
 <!-- results: written by doc/results.py from build/signoff -->
 | Configuration | Row | Figure (signoff's own words) | View | Status |
 |---|---|---|---|---|
-| aarxo | function_typical | 23.97705 MHz (at least 23.76, at most 24.24) at tt | schematic | pass |
-| aarxo | function | 23.93841 MHz (at least 23.76, at most 24.24) at ss_cold; 5 values from 23.938 to 24.021 | schematic | pass |
-| aarxo | startup | 379.24 cycles (at most 500) at ss_hot; 5 values from 238.23 to 379.24 | schematic | pass |
-| aarxo | negative_resistance | 584.582 ohm (at least 400) at ff_hot; 5 values from 584.58 to 848.08 | schematic | pass |
-| aarxo | amplitude | 0.8228 V (at least 0.5, at most 0.9) at ff_hot esr=20; 10 values from 0.5789 to 0.8228 | schematic | pass |
-| aarxo | amplitude_mismatch | 0.6035 V (at least 0.5, at most 0.9) at tt esr=80 vdd=1.62 sample 5; 16 values from 0.6035 to 0.7519 | schematic | pass |
-| aarxo | mirror_headroom | 318.841 mV (at least 0) at ss_cold esr=80 vdd=1.62; 10 values from 318.84 to 468.19 | schematic | pass |
-| aarxo | mirror_headroom_mismatch | 382.741 mV (at least 0) at tt esr=80 vdd=1.62 sample 1; 16 values from 382.74 to 408.33 | schematic | pass |
-| aarxo | mirror_noise | 49.5569 pA/rtHz (at most 50) at ff_hot; 5 values from 43.443 to 49.557 | schematic | pass |
-| aarxo | mirror_supply | 6.25278 % (at most 0.5) at ss_hot; 5 values from 0.36875 to 6.2528, 2 outside | schematic | fail |
+| aarxo | function_typical | 23.93879 MHz (at least 23.76, at most 24.24) at tt | schematic | pass |
+| aarxo | function | 23.90737 MHz (at least 23.76, at most 24.24) at ss_cold; 5 values from 23.907 to 23.983 | schematic | pass |
+| aarxo | startup | 379.58 cycles (at most 500) at ss_hot; 5 values from 234.28 to 379.58 | schematic | pass |
+| aarxo | negative_resistance | 586.032 ohm (at least 400) at ff_hot; 5 values from 586.03 to 855.15 | schematic | pass |
+| aarxo | amplitude | 0.5773 V (at least 0.5, at most 0.9) at ff_cold esr=80; 10 values from 0.5773 to 0.8186 | schematic | pass |
+| aarxo | amplitude_mismatch | 0.6055 V (at least 0.5, at most 0.9) at tt esr=80 vdd=1.62 sample 7; 16 values from 0.6055 to 0.7558 | schematic | pass |
+| aarxo | mirror_headroom | 316.192 mV (at least 0) at ss_cold esr=80 vdd=1.62; 10 values from 316.19 to 466.18 | schematic | pass |
+| aarxo | mirror_headroom_mismatch | 389.54 mV (at least 0) at tt esr=80 vdd=1.62 sample 5; 16 values from 389.54 to 414.37 | schematic | pass |
+| aarxo | mirror_noise | 1 of 5 runs gave no value: at tt, ngspice: error: the operating point at shift -0.217914 carries 108.476 uA against 110 uA; see build/signoff/aarxo/spec/mirror_noise/tt/run.log | none | error |
+| aarxo | mirror_supply | 0.4945 % (at most 0.5) at ff_cold; 5 values from 0.25825 to 0.4945 | schematic | pass |
 | aarxo | mirror_stability | 47.67 deg (at least 45) at ss_cold; 5 values from 47.67 to 57.75 | schematic | pass |
-| aarxo | loop_margin_scaled | 1 of 5 runs gave no value: at ss_cold, the command of bench amp_loop exited with 1: amp_loop: ESR 20 Ohm: the static loop has 0 operating points between 0.40 and 1.00 Vpp; see build/signoff/aarxo/spec/amp_loop/ss_cold/command.log | none | error |
-| aarxo | loop_margin_real | 1 of 5 runs gave no value: at ss_cold, the command of bench amp_loop exited with 1: amp_loop: ESR 20 Ohm: the static loop has 0 operating points between 0.40 and 1.00 Vpp; see build/signoff/aarxo/spec/amp_loop/ss_cold/command.log | none | error |
-| aarxo | bank_monotonic | 0.12352 pF (at least 0) at ff_cold; 5 values from 0.12352 to 0.1612 | schematic | pass |
-| aarxo | bank_monotonic_mismatch | 0.12972 pF (at least 0) at tt sample 6; 8 values from 0.12972 to 0.1424 | schematic | pass |
-| aarxo | bank_span_low | 6.92191 pF (at most 7) at ss_hot; 5 values from 5.4606 to 6.9219 | schematic | pass |
-| aarxo | bank_span_high | 12.9785 pF (at least 13) at ff_hot; 5 values from 12.979 to 17.282, 1 outside | schematic | fail |
+| aarxo | loop_margin_scaled | 76.94 deg (at least 45) at ss_cold; 5 values from 76.94 to 103.6 | schematic | pass |
+| aarxo | loop_margin_real | 69.43 deg (at least 45) at ff_cold; 5 values from 69.43 to 96.65 | schematic | pass |
+| aarxo | bank_monotonic | 0.11768 pF (at least 0) at ff_cold; 5 values from 0.11768 to 0.1652 | schematic | pass |
+| aarxo | bank_monotonic_mismatch | 0.13151 pF (at least 0) at tt sample 2; 8 values from 0.13151 to 0.146 | schematic | pass |
+| aarxo | bank_span_low | 6.85595 pF (at most 7) at ss_hot; 5 values from 5.4017 to 6.8559 | schematic | pass |
+| aarxo | bank_span_high | 13.1333 pF (at least 13) at ff_hot; 5 values from 13.133 to 17.47 | schematic | pass |
 | aarxo | bank_step | out_of_reach of bank_step: there is no file attempt 1: 10.55 um units, varactor pin load, block harness with a core stand-in: 0.143 pF at ss_cold, 0.124 pF at tt; the varactor model voids every run of the macro | schematic | error |
-| aarxo | model_agreement | 0.07031 ppm (at most 2) at ff_hot; 5 values from 0.05852 to 0.07031 | schematic | pass |
-| aarxo | trim_error | 1.4867 ppm (at most 2) at ss_cold; 5 values from 1.1244 to 1.4867 | schematic | pass |
-| aarxo | supply_current | 879.619 uA (at most 900) at tt | schematic | pass |
+| aarxo | model_agreement | 0.06972 ppm (at most 2) at ff_hot; 5 values from 0.05798 to 0.06972 | schematic | pass |
+| aarxo | trim_error | 1.5765 ppm (at most 2) at ss_cold; 5 values from 0.9216 to 1.5765 | schematic | pass |
+| aarxo | supply_current | 883.76 uA (at most 900) at tt | schematic | pass |
 | aarxo | logic_bench | 0 failures (at most 0) at tt | configured | pass |
 | aarxo | logic_reset | 0 outputs (at most 0) at tt | configured | pass |
 | aarxo | logic_setup_slack | 2.5759 ns (at least 0) at tt | configured | pass |
 | aarxo | logic_hold_slack | 0.088 ns (at least 0) at tt | configured | pass |
 | aarxo | logic_route | 0 violations (at most 0) at tt | configured | pass |
-| aarxo | off_plate | 1.36579 V (at most 1.98) at ff_cold; 5 values from 1.0595 to 1.3658 | schematic | pass |
-| aarxo | power_up_reg | 0.000338239 V (at most 0.16) at ff_hot; 5 values from 1.4749e-05 to 0.00033824 | schematic | pass |
-| aarxo | settled_vset | 20 mV (at most 3) at ss_cold esr=20; 10 values from 3.974 to 20, 10 outside | schematic | fail |
-| aarxo | settled_nb | 1.3146 mV (at most 3) at ff_hot esr=20; 10 values from 0.006 to 1.3146 | schematic | pass |
-| aarxo | detector_released | 0.0322665 V (at most 0.2) at ss_hot esr=80; 10 values from -0.00050256 to 0.032266 | schematic | pass |
+| aarxo | off_plate | 1.37496 V (at most 1.98) at ff_cold; 5 values from 1.0606 to 1.375 | schematic | pass |
+| aarxo | power_up_reg | 0.000337911 V (at most 0.16) at ff_hot; 5 values from 1.4742e-05 to 0.00033791 | schematic | pass |
+| aarxo | settled_vset | 7.907 mV (at most 3) at ss_cold esr=20; 10 values from 0.931 to 7.907, 4 outside | schematic | fail |
+| aarxo | settled_nb | 1.0802 mV (at most 3) at ff_hot esr=20; 10 values from 0.0487 to 1.0802 | schematic | pass |
+| aarxo | detector_released | 0.000376972 V (at most 0.2) at ff_hot esr=80; 10 values from -9.953e-05 to 0.00037697 | schematic | pass |
 | aarxo | iref_headroom | 0.765046 V (at least 0.4) at ss_cold esr=20 vdd=1.62; 10 values from 0.76505 to 0.82051 | schematic | pass |
 | xo_core | core_gm | 13.7666 mS (at least 7) at ss_hot; 5 values from 13.767 to 19.76 | extracted | pass |
 | fvf_mirror | mirror_output | 983.413 uA (at least 960, at most 1040) at ff_hot; 5 values from 983.41 to 997.98 | extracted | pass |
@@ -120,10 +120,13 @@ Verdicts of that run: `aarxo`: FAIL, `xo_core`: PASS, `fvf_mirror`: PASS.
 <!-- end of results -->
 
 The table was written by `doc/results.py` from the clean-clone `.ci/run` of
-commit 6de7ca0 with an empty HOME, 2865 s on 8 cores. Its `aarxo` verdict was
-FAIL because the two loop-margin rows, which gave no value at ss_cold, were
-not yet listed in `signoff/pending`; they are now, with every other row that
-the table marks as failed.
+commit 0ed66c6 with an empty HOME, 3848 s on 8 cores. Its `aarxo` verdict was
+FAIL because `mirror_noise` gave no value at tt: the bench's own check found
+the 110 uA point 1.4% off its current. The bench now moves such a point once
+along its slope before judging it, and `signoff sim` then read 43.5 to
+49.6 pA/rtHz at the five corners (45.6 at tt); that change and the documents
+are all that came after the run. `settled_vset` and `bank_step` are listed in
+`signoff/pending`.
 
 The design's failures, each with its cause and fix, are in
 `doc/design_notes.md`, the review findings and what covers each in
