@@ -216,8 +216,11 @@ the mirror extracted from their layouts.
      - ``make`` checks and installs only what it runs; ``make test`` installs
        pytest too.
      - both README commands on a fresh clone with an empty HOME
-     - fixed: ``make test`` by ``.ci/run`` on a fresh clone with an empty
-       HOME; ``make`` alone was not run on that clone
+     - fixed: ``make test`` by ``.ci/run`` on a fresh clone of 0ed66c6 with
+       an empty HOME. ``make`` alone on a fresh clone of e71497f with an
+       empty HOME built the layouts and ran osc and rneg at tt (5 minutes
+       with six jobs), and exited 1 because ``settled_vset`` misses at tt
+       (listed)
    * - R20
      - minor
      - ``regulated_point.inc`` was typed by hand, went stale, and told
