@@ -144,7 +144,8 @@ Python 3 and `signoff`:
     make test     # the measurement scripts' tests, then every configuration's sign-off
 
 `make` builds the drawn blocks and prints the osc and rneg figures at tt with
-both crystal ESRs. `make test` runs `python3 -m pytest tests` and then
+both crystal ESRs. It exits 1 when a row misses at tt, as `settled_vset`
+still does (listed in `signoff/pending`). `make test` runs `python3 -m pytest tests` and then
 `signoff run` on each configuration in `signoff/`. Each command installs what
 it uses and is missing: ngspice from Debian, NumPy (and pytest for `make
 test`) from PyPI, and Verilator and Icarus from Debian for the logic's
