@@ -55,7 +55,7 @@ Figures marked as estimates are not simulations of the quantity itself.
 
 The runs are:
 
-* **CI run**: the clean-clone CI run of commit 6de7ca0. `.ci/run` ran the tests,
+* **CI run**: the clean-clone CI run of commit 0ed66c6. `.ci/run` ran the tests,
   drew and extracted the core and the mirror, and ran `signoff run` on every
   configuration, mismatch samples included. The core's and the mirror's own
   configurations (DRC, LVS and extraction) passed, and so did the four planted
@@ -66,63 +66,76 @@ The runs are:
   each at -40 and 125 C) and over the conditions that the row states. Typ is tt
   at 1.8 V, at ESR 80 Ohm where the row covers both ESRs. Transients use the
   scaled bench crystal (Cm 0.4 pF, same frequency and ESR), so start-up and
-  regulation settle in a few hundred cycles, and frequency figures use the real
-  crystal.
-* **Plots run**: `make plots` at commit d5782bb, which differs from the CI
-  run's commit in README.md alone. It ran `doc/plot_mirror.sp` and
+  regulation settle in a few hundred cycles. The model, trim and phase-noise
+  figures use the real crystal.
+* **Plots run**: `make plots` at commit fa4f86c, which differs from the CI run's
+  commit in doc/design_review.rst alone, with the edit of
+  `benches/mirror_noise.sp` that was committed next (560a2ea) in its tree. The
+  plot decks do not read that bench. It ran `doc/plot_mirror.sp` and
   `doc/plot_startup.sp` at tt on the extracted view, and drew the amplitude and
   frequency curves from the CI run's values table and model log.
 
 | Parameter | Min | Typ | Max | Unit | Conditions | Run, view | Status |
 |---|---|---|---|---|---|---|---|
-| Clock frequency, untrimmed | 23.938 | 23.977 | 24.021 | MHz | scaled crystal, code 32, ESR 80 Ohm | CI run, osc, extracted | met (23.76 to 24.24) |
-| Frequency error after trim | 1.12 | 1.12 | 1.49 | ppm | crystal offsets -25 to +25 ppm in steps of 5, worst offset | CI run, trim, model | met (at most 2) |
-| Model against transistors | 0.059 | 0.068 | 0.070 | ppm | pulled frequency with the real crystal, all 64 codes, worst code | CI run, model, model against extracted | met (at most 2) |
-| Start-up, end of supply ramp to XI within 5% | 238 | 295 | 379 | cycles | scaled crystal, ESR 80 Ohm, 1 us supply ramp | CI run, osc, extracted | met (at most 500) |
-| Start-up with the real crystal | | 0.8 | | ms | estimate: the scaled crystal's 8.2 us from the end of XI's bias settling (5.5 us) to a settled swing (13.7 us) at tt in the start-up curve, times the ratio of motional inductances, 97 | plots run, extracted | estimate |
-| XI amplitude, regulated | 0.579 | 0.616 | 0.823 | Vpp | ESR 20 and 80 Ohm | CI run, osc, extracted | met (0.5 to 0.9) |
-| XI amplitude, 8 mismatch samples | 0.604 | | 0.752 | Vpp | tt, 1.62 V, ESR 20 and 80 Ohm | CI run, osc, extracted | met (0.5 to 0.9) |
-| Negative resistance, start-up current | 585 | 722 | 848 | Ohm | 24 MHz, code nearest 10 pF, C0 included | CI run, rneg, extracted | met (at least 400) |
-| Supply current, regulated | | 880 | | uA | tt, 1.8 V, 27 C, ESR 80 Ohm, IREF included | CI run, osc, extracted | met (at most 900) |
-| Supply current, regulated, all corners | 844 | | 952 | uA | ESR 80 Ohm; the highest at ss_hot | CI run, osc log, extracted | for information |
-| Mirror output current noise at 100 kHz | 43.4 | 45.6 | 49.6 | pA/rtHz | 40 to 340 uA, worst point; bench reference included | CI run, mirror_noise, extracted | met (at most 50) |
-| Mirror output change over 1.62 to 1.98 V | 0.37 | 6.21 | 6.25 | % | DC, regulator control held, 40 to 360 uA, worst step | CI run, mirror_supply, extracted | missed, listed (at most 0.5) |
+| Clock frequency, untrimmed | 23.907 | 23.939 | 23.983 | MHz | scaled crystal, code 32, ESR 80 Ohm; reads about 0.13% low, see below | CI run, osc, extracted | met (23.76 to 24.24) |
+| Frequency error after trim | 0.92 | 1.11 | 1.58 | ppm | crystal offsets -25 to +25 ppm in steps of 5, worst offset | CI run, trim, model | met (at most 2) |
+| Model against transistors | 0.058 | 0.067 | 0.070 | ppm | pulled frequency with the real crystal, all 64 codes, worst code | CI run, model, model against extracted | met (at most 2) |
+| Start-up, end of supply ramp to XI within 5% | 234 | 293 | 380 | cycles | scaled crystal, ESR 80 Ohm, 1 us supply ramp | CI run, osc, extracted | met (at most 500) |
+| Start-up with the real crystal | | 0.8 | | ms | estimate: the scaled crystal's 7.9 us from the end of XI's bias settling (5.5 us) to a settled swing (13.4 us) at tt in the start-up curve, times the ratio of motional inductances, 97 | plots run, extracted | estimate |
+| XI amplitude, regulated | 0.577 | 0.615 | 0.819 | Vpp | ESR 20 and 80 Ohm | CI run, osc, extracted | met (0.5 to 0.9) |
+| XI amplitude, 8 mismatch samples | 0.606 | | 0.756 | Vpp | tt, 1.62 V, ESR 20 and 80 Ohm | CI run, osc, extracted | met (0.5 to 0.9) |
+| Negative resistance, start-up current | 586 | 725 | 855 | Ohm | 24 MHz, code nearest 10 pF, C0 included | CI run, rneg, extracted | met (at least 400) |
+| Supply current, regulated | | 884 | | uA | tt, 1.8 V, 27 C, ESR 80 Ohm, IREF included | CI run, osc, extracted | met (at most 900) |
+| Supply current, regulated, all corners | 849 | | 961 | uA | ESR 80 Ohm; the highest at ss_hot | CI run, osc log, extracted | for information |
+| Mirror output current noise at 100 kHz | 43.5 | | 49.6 | pA/rtHz | 40 to 340 uA, worst point; bench reference included; four corners (no figure at tt) | CI run, mirror_noise log, extracted | failed at tt, no figure (at most 50) |
+| Mirror output change over 1.62 to 1.98 V | 0.26 | 0.35 | 0.49 | % | DC, regulator control held, 40 to 360 uA, worst step | CI run, mirror_supply, extracted | met (at most 0.5) |
 | Mirror loops, least phase margin | 47.7 | 53.0 | | deg | start-up current and floor | CI run, mirror_loops, extracted | met (at least 45) |
-| Amplitude loop phase margin, scaled crystal | 87.5 | 92.4 | | deg | ESR 20 and 80 Ohm, four corners (no figure at ss_cold) | CI run, amp_loop log, extracted | failed at ss_cold, no figure (at least 45) |
-| Amplitude loop phase margin, real crystal | 69.4 | 80.1 | | deg | ESR 20 and 80 Ohm, four corners (no figure at ss_cold) | CI run, amp_loop log, extracted | failed at ss_cold, no figure (at least 45) |
-| Effective load at code 0 | 5.46 | 6.20 | 6.92 | pF | 40 and 360 uA of core current, worst | CI run, bank, extracted | met (at most 7) |
-| Effective load at code 63 | 12.98 | 14.43 | 17.28 | pF | as above | CI run, bank, extracted | missed, listed (at least 13) |
-| Smallest load step | 0.124 | 0.142 | | pF | as above | CI run, bank, extracted | met (monotonic) |
-| Smallest load step, 8 mismatch samples | 0.130 | | | pF | tt | CI run, bank, extracted | met (monotonic) |
-| Largest load step | | 0.166 | 0.197 | pF | as above | CI run, bank, extracted | out of reach, listed (R1) (at most 0.12) |
-| Mirror headroom at 1.62 V | 319 | 394 | | mV | compliance less the highest XO voltage, ESR 20 and 80 Ohm | CI run, osc, extracted | met (at least 0) |
-| Mirror headroom, 8 mismatch samples | 383 | | | mV | tt, 1.62 V, ESR 20 and 80 Ohm | CI run, osc, extracted | met (at least 0) |
+| Amplitude loop phase margin, scaled crystal | 76.9 | 92.5 | | deg | ESR 20 and 80 Ohm | CI run, amp_loop, extracted | met (at least 45) |
+| Amplitude loop phase margin, real crystal | 69.4 | 80.2 | | deg | ESR 20 and 80 Ohm | CI run, amp_loop, extracted | met (at least 45) |
+| Effective load at code 0 | 5.40 | 6.14 | 6.86 | pF | 40 and 360 uA of core current, worst | CI run, bank, extracted | met (at most 7) |
+| Effective load at code 63 | 13.13 | 14.60 | 17.47 | pF | as above | CI run, bank, extracted | met (at least 13) |
+| Smallest load step | 0.118 | 0.146 | | pF | as above | CI run, bank, extracted | met (monotonic) |
+| Smallest load step, 8 mismatch samples | 0.132 | | | pF | tt | CI run, bank, extracted | met (monotonic) |
+| Largest load step | | 0.178 | 0.204 | pF | as above | CI run, bank, extracted | out of reach, listed (R1), reported as an error (at most 0.12) |
+| Mirror headroom at 1.62 V | 316 | 393 | | mV | compliance less the highest XO voltage, ESR 20 and 80 Ohm | CI run, osc, extracted | met (at least 0) |
+| Mirror headroom, 8 mismatch samples | 390 | | | mV | tt, 1.62 V, ESR 20 and 80 Ohm | CI run, osc, extracted | met (at least 0) |
 | IREF pin voltage | 0.799 | 0.828 | 0.855 | V | regulated, every supply and ESR | CI run, osc log, extracted | for information |
 | IREF headroom, VDD less the pin | 0.765 | 0.792 | | V | 1.62 V | CI run, osc, extracted | met (at least 0.4) |
 | Highest voltage on an off bank plate | | 1.18 | 1.37 | V | start-up included | CI run, osc, extracted | met (at most 1.98) |
 | REG after supply ramps, no crystal | | 0.021 | 0.338 | mV | 10 us after the end of 10 us, 100 us and 1 ms ramps, IREF ramped along, no crystal | CI run, power_up, extracted | met (at most 160) |
-| Detector bypass gate at the end of the osc window | | 0.000 | 0.032 | V | ESR 20 and 80 Ohm; low means open | CI run, osc, extracted | met (at most 0.2) |
-| NB less the IREF diode, end of the osc window | | 0.12 | 1.31 | mV | ESR 20 and 80 Ohm | CI run, osc, extracted | met (at most 3) |
-| VSET less the set-point replica, end of the osc window | 4.0 | 7.9 | 20.0 | mV | ESR 20 and 80 Ohm | CI run, osc, extracted | missed, listed (R17) (at most 3) |
-| Duty cycle of CLK | 49.5 | 50.5 | 50.8 | % | | CI run, osc, extracted | met (45 to 55, stretch) |
-| Phase noise at 10 kHz | | -151.4 | -148.1 | dBc/Hz | estimate, real crystal, ESR 80 Ohm, 120 to 340 uA, worst point | CI run, phase_noise, extracted | met as an estimate (at most -135, stretch) |
+| Detector bypass gate at the end of the osc window | | 0.0 | 0.4 | mV | ESR 20 and 80 Ohm; low means open | CI run, osc, extracted | met (at most 200) |
+| NB less the IREF diode, end of the osc window | | 0.09 | 1.08 | mV | ESR 20 and 80 Ohm | CI run, osc, extracted | met (at most 3) |
+| VSET less the set-point replica, end of the osc window | 0.93 | 4.86 | 7.91 | mV | ESR 20 and 80 Ohm | CI run, osc, extracted | missed, listed (R17) (at most 3) |
+| Duty cycle of CLK | 48.3 | 49.9 | 50.8 | % | about 0.9 points lower than with 0.5 ns steps, see below | CI run, osc, extracted | met (45 to 55, stretch) |
+| Phase noise at 10 kHz | | -151.5 | -148.2 | dBc/Hz | estimate, real crystal, ESR 80 Ohm, 120 to 340 uA, worst point | CI run, phase_noise, extracted | met as an estimate (at most -135, stretch) |
 
-The run ended in SIGNOFF FAIL, because two rows that are not listed gave no
-figure. `loop_margin_scaled` and `loop_margin_real` have none at ss_cold, where
-`benches/amp_loop.py` found no static operating point of the loop at ESR 20 Ohm
-between 0.40 and 1.00 Vpp and stopped. The osc runs at ss_cold do regulate
-(0.699 Vpp at ESR 20 Ohm), so the loop does close there in a transient, but its
-margin at ss_cold is not measured, and the cause of the bench's failure was not
-traced. The run missed four more rows, each listed in `signoff/pending`:
-`mirror_supply` (6.25% at ss_hot, where single supply steps of the bench land on
-another operating point while REG and BYPASS stay regulated), `bank_span_high`
-(12.98 pF at ff_hot), `bank_step` (out of reach with equal MIM units, R1) and
+The osc bench takes time steps of at most 1 ns, about 40 a cycle. Against
+0.5 ns steps at tt, the trapezoidal rule's phase error lowers the clock by about
+0.13% and the duty cycle by about 0.9 points, while the amplitude, the start-up
+and the VSET error move by 0.05%, 0.2 cycles and 0.16 mV (see the comment in
+`benches/osc.sp`). The clock frequency and duty cycle rows are therefore read
+about 0.13% and 0.9 points low. The trimmed frequency comes from the model and
+the transistors' .ac reactance and does not depend on these steps.
+
+The run ended in SIGNOFF FAIL, because one row that is not listed gave no
+figure at one corner. `mirror_noise` has none at tt. The bench takes each
+point's control level from a DC sweep and solves the point again for its noise,
+and there the 110 uA point carried 108.5 uA, so the bench stopped, since it gives
+no figure when a point misses its current by more than 1%. The 40 and 70 uA
+points had landed within 0.1%. The other four corners read 43.5 to 49.6
+pA/rtHz, within the limit, and the cause at tt was not traced. Since that run,
+commit 560a2ea lets the bench move a point that misses once along its local
+slope before judging it, and no CI run has used that yet. Two more rows
+were missed, each listed in `signoff/pending`: `bank_step` (0.204 pF at
+ss_cold, out of reach with equal MIM units, R1), which signoff reports as an
+error because it reads the lock's recorded attempts as file names, and
 `settled_vset`.
 
 The `settled_vset` row (R17) is missed and listed. The detector's bypasses open
 about 8 us after REG, inside the 25 us osc window, and their release steps XI's
-DC level, which VDET and VSET take alike, so the swing holds but VSET sits 4.0
-to 20 mV from the set-point replica at the end of the window and returns only
+DC level, which VDET and VSET take alike, so the swing holds, but VSET sits
+0.93 to 7.91 mV from the set-point replica at the end of the window (4 of the
+10 runs above 3 mV, the worst at ss_cold with ESR 20 Ohm) and returns only
 through its 1.2 ms filter.
 
 ## Trim logic
@@ -174,18 +187,18 @@ causes through C0 in the Pierce network.
 
 At 10 kHz the crystal's half bandwidth (f0 / 2 QL, about 1.2 kHz) is well below
 the offset. The pushed part is the largest at all five corners. The figure is
-the worst of the five currents, which is the highest (340 uA) at every corner.
-That is above every corner's regulated current at ESR 80 Ohm (164 to 309 uA in
-the amp_loop runs of the CI run at the other four corners, and 219 uA at ss_cold
-in its model run), so the figure bounds the estimate at the regulated point.
+the worst of the five currents, which is the highest (about 340 uA) at every
+corner. That is above every corner's regulated current at ESR 80 Ohm (165 to
+313 uA in the amp_loop runs of the CI run), so the figure bounds the estimate at
+the regulated point.
 
 | Corner | Total | Resonator | Floor | Pushed | df/dI | Core current noise at 10 kHz |
 |---|---|---|---|---|---|---|
-| tt | -151.4 | -164.2 | -169.5 | -151.7 | 2.8 Hz/uA | 129.8 pA/rtHz |
-| ss_cold | -158.5 | -164.3 | -169.8 | -160.3 | 1.1 Hz/uA | 128.3 pA/rtHz |
-| ss_hot | -157.6 | -167.1 | -172.1 | -158.3 | 1.5 Hz/uA | 113.4 pA/rtHz |
-| ff_cold | -148.1 | -161.3 | -166.6 | -148.3 | 3.7 Hz/uA | 146.0 pA/rtHz |
-| ff_hot | -150.9 | -165.3 | -170.4 | -151.1 | 3.2 Hz/uA | 123.8 pA/rtHz |
+| tt | -151.5 | -164.3 | -169.6 | -151.8 | 2.8 Hz/uA | 130.5 pA/rtHz |
+| ss_cold | -158.7 | -164.4 | -169.8 | -160.5 | 1.0 Hz/uA | 128.3 pA/rtHz |
+| ss_hot | -157.7 | -167.2 | -172.1 | -158.4 | 1.5 Hz/uA | 113.4 pA/rtHz |
+| ff_cold | -148.2 | -161.4 | -166.7 | -148.5 | 3.7 Hz/uA | 146.0 pA/rtHz |
+| ff_hot | -151.0 | -165.4 | -170.4 | -151.2 | 3.1 Hz/uA | 123.8 pA/rtHz |
 
 Totals and parts are in dBc/Hz at 10 kHz, from the phase_noise runs of the CI
 run (extracted). Not included are the cyclostationary upconversion of the core's
@@ -198,8 +211,8 @@ VDD.
 
 Pulled frequency with the real crystal against the load code at tt, from the
 transistors (.ac reactance at the regulated point) and from the model. The two
-agree within 0.068 ppm. A crystal that is exactly 24 MHz at 10 pF runs at +137
-ppm at code 0 and -47 ppm at code 63, and a step near 24 MHz is 2.0 to 2.5 ppm.
+agree within 0.067 ppm. A crystal that is exactly 24 MHz at 10 pF runs at +141
+ppm at code 0 and -48 ppm at code 63, and a step near 24 MHz is 2.0 to 2.5 ppm.
 From the model run at tt of the CI run (model bench, model against extracted).
 
 ![Regulated XI amplitude against ESR](amplitude_esr.png)
@@ -211,27 +224,30 @@ scaled crystal, extracted).
 ![XI at start-up](startup.png)
 
 XI from the start of a 1 us supply ramp, tt, ESR 80 Ohm, scaled crystal. The
-dashed line is where the peak-to-peak swing stays within 5% of its final 0.615
-Vpp (13.7 us). From `doc/plot_startup.sp` in the plots run (extracted).
+dashed line is where the peak-to-peak swing stays within 5% of its final 0.614
+Vpp (13.4 us). The deck steps at most 0.5 ns. From `doc/plot_startup.sp` in the
+plots run (extracted).
 
 ![Core current per volt of supply ripple](supply_rejection.png)
 
-Core current per volt of ripple on VDD from 1 kHz to 10 MHz at 209 uA, tt, with
-the mirror output at the regulated XO level. With the regulator's control held,
-as in the mirror_supply row, the ripple reaches the core current through the
-mirror and the regulator alone: 1.1 uA/V at 1 kHz and about 1.5 uA/V up to 50
-kHz (under 0.8% of the core current per volt), rising above 100 kHz as the
-mirror's loops lose gain, to 16 uA/V at 1 MHz. With the amplitude loop opened at
-the detector output instead, the detector's supply coupling adds 25 to 31 uA/V
-from 1 kHz up. Above about 4 MHz both curves meet. From `doc/plot_mirror.sp` in
-the plots run (extracted).
+Core current per volt of ripple on VDD from 1 kHz to 10 MHz at about 210 uA (213
+uA with the loop opened, 209 uA with the control held), tt, with the mirror
+output at the regulated XO level. With the regulator's control held, as in the
+mirror_supply row, the ripple reaches the core current through the mirror and
+the regulator alone: 1.1 uA/V at 1 kHz and 1.5 to 1.7 uA/V from 10 to 50 kHz
+(about 0.8% of the core current per volt), rising above 100 kHz as the mirror's
+loops lose gain, to 16 uA/V at 1 MHz. With the amplitude loop opened at the
+detector output instead, the detector's supply coupling adds 22 to 30 uA/V from
+1 kHz to 1 MHz. Above about 4 MHz both curves meet. From `doc/plot_mirror.sp` in
+the plots run (extracted mirror).
 
 ![Core current noise](mirror_noise.png)
 
-Noise of the core current from 1 kHz to 10 MHz at 209 uA, tt, amplitude loop
-opened at the detector output, bench reference included. It is 93 pA/rtHz at 10
-kHz, where flicker noise dominates, and 36 pA/rtHz at 100 kHz. From the same run
-of `doc/plot_mirror.sp` (extracted).
+Noise of the core current from 1 kHz to 10 MHz at 213 uA, tt, amplitude loop
+opened at the detector output, bench reference included. It is 94 pA/rtHz at 10
+kHz, where flicker noise dominates, and 36 pA/rtHz at 100 kHz. The plot's title
+gives 209 uA, the control-held point of the supply curve. From the same run of
+`doc/plot_mirror.sp` (extracted mirror).
 
 ## Integration notes
 
@@ -244,25 +260,26 @@ which is filtered below about 2.5 kHz. The figures above use a source of 10 MOhm
 in parallel with 1 pF, and a noisier reference adds to the mirror noise.
 
 **Load code.** B0..B5 set both banks together, equal on XI and XO. The effective
-load between the pins, C0 excluded, runs from 5.46 to 6.92 pF at code 0 to 12.98
-to 17.28 pF at code 63 over the five corners, in steps of 0.124 to 0.197 pF. The
-code nearest 10 pF is 43 at tt and moves from 31 (ss_hot) to 57 (ff_cold), so
+load between the pins, C0 excluded, runs from 5.40 to 6.86 pF at code 0 to 13.13
+to 17.47 pF at code 63 over the five corners, in steps of 0.118 to 0.204 pF. The
+code nearest 10 pF is 42 at tt and moves from 31 (ss_hot) to 56 (ff_cold), so
 the code is found per part by the trim and not fixed in the design. The bank's
 switches must see static levels, since a code change while running moves the
 frequency at once.
 
 **Supply ripple.** Ripple on VDD reaches the core current mostly through the
-detector, 25 to 40 uA/V between 1 kHz and 1 MHz at tt (the supply curve). The
+detector, 26 to 38 uA/V between 1 kHz and 1 MHz at tt (the supply curve). The
 pushing that the phase-noise runs find, about 2.8 Hz per uA of core current at
-tt, turns that into 0.004 to 0.005 ppm of frequency per mV of ripple (estimate).
+tt, turns that into 0.003 to 0.0045 ppm of frequency per mV of ripple
+(estimate).
 
 **Crystal.** A 24 MHz fundamental crystal specified at 10 pF load, with C0 up to
-2 pF and ESR up to 80 Ohm. The start-up negative resistance is at least 585 Ohm
-at 10 pF, 7.3 times the highest ESR. XI swings 0.579 to 0.823 Vpp. The
-phase-noise runs put 37 to 53 uW into an 80 Ohm crystal at 0.5 Vpp on XI (1.15
+2 pF and ESR up to 80 Ohm. The start-up negative resistance is at least 586 Ohm
+at 10 pF, 7.3 times the highest ESR. XI swings 0.577 to 0.819 Vpp. The
+phase-noise runs put 37 to 54 uW into an 80 Ohm crystal at 0.5 Vpp on XI (1.16
 mA peak of motional current at ss_hot). Scaled by the square of the swing to
 each corner's regulated amplitude at ESR 80 Ohm, that is at most about 90 uW
-(ss_hot, 0.644 Vpp), an estimate. The crystal's drive-level rating must cover
+(ss_hot, 0.646 Vpp), an estimate. The crystal's drive-level rating must cover
 this.
 
 **Trim.** The trim logic needs CLK on its clk_osc input, its code output on

@@ -32,7 +32,7 @@ from `code` only after the trim.
 
 The window sets the count resolution. With a gate of 2^22 oscillator cycles
 (about 175 ms), one count is 0.24 ppm, which is small against the bank's step of
-about 1.7 to 2.9 ppm near 24 MHz. The window is given in clk_ref cycles and the target is the
+about 1.7 to 3.0 ppm near 24 MHz. The window is given in clk_ref cycles and the target is the
 count that an oscillator exactly at 24 MHz would give over it:
 
     window = round(T_gate * f_ref)
@@ -87,7 +87,7 @@ bank's span, which is about 7 to 13 pF of effective load at the five sign-off
 corners (the datasheet gives the figures). A part whose result is 0 or 63 and
 whose (count / target - 1) exceeds 2 ppm can't be trimmed with its crystal and
 is rejected. With a crystal that is exactly 24 MHz at 10 pF, the `model` bench
-finds +106 to +158 ppm at code 0 and -33 to -60 ppm at code 63 over the five
+finds +110 to +162 ppm at code 0 and -34 to -61 ppm at code 63 over the five
 corners, which covers crystal offsets of 25 ppm either way, and the `trim`
 bench runs the search on the model over those offsets.
 
