@@ -9,34 +9,36 @@ The sign-off's own verdict on each row comes first, then every figure at every c
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| at 24 MHz, 10 pF effective load, crystal shunt capacitance included, start-up current | at least 400 | 551.13 | ohm | fs_hot | 551.13 | 839.12 | met on the schematic |
-| mirror output current change over 1.62 to 1.98 V, regulator control fixed at the regulated point, DC | at most 0.5 |  | % |  |  |  | not measured |
+| at 24 MHz, 10 pF effective load, crystal shunt capacitance included, start-up current | at least 400 | 551.97 | ohm | fs_hot | 551.97 | 861.51 | met on the schematic |
+| mirror output current change over 1.62 to 1.98 V, regulator control fixed at the regulated point, DC | at most 0.5 | 3.7186 | % | sf_cold | 0.2075 | 3.7186 | missed on the schematic |
 | least phase margin of the mirror's local feedback loops | at least 45 |  | deg |  |  |  | not measured |
 | amplitude loop phase margin with the scaled crystal's envelope pole | at least 45 |  | deg |  |  |  | not measured |
 | amplitude loop phase margin with the real crystal's envelope pole | at least 45 |  | deg |  |  |  | not measured |
-| smallest step of effective load between adjacent codes | at least 0 |  | pF |  |  |  | not measured |
-| effective load at code 0 | at most 7 |  | pF |  |  |  | not measured |
-| effective load at code 63 | at least 13 |  | pF |  |  |  | not measured |
-| largest step of effective load between adjacent codes | at most 0.12 |  | pF |  |  |  | not measured |
-| highest REG over the 10 us after the end of 10 us, 100 us and 1 ms supply ramps with IREF ramped along, no crystal | at most 0.16 | 1.6223 | V | fs_hot | 1.4432e-05 | 1.6223 | missed on the schematic |
+| smallest step of effective load between adjacent codes | at least 0 | 0.1271 | pF | ss_rc_low | 0.1271 | 0.1661 | met on the schematic |
+| effective load at code 0 | at most 7 | 6.7847 | pF | ff_rc_high | 5.5203 | 6.7847 | met on the schematic |
+| effective load at code 63 | at least 13 | 12.979 | pF | ss_rc_low | 12.979 | 17.505 | missed on the schematic |
+| largest step of effective load between adjacent codes | at most 0.12 | 0.20315 | pF | ss_cold_hv | 0.1509 | 0.20315 | missed on the schematic |
+| highest REG over the 10 us after the end of 10 us, 100 us and 1 ms supply ramps with IREF ramped along, no crystal | at most 0.16 | 0.00021071 | V | ff_hot_lv | 1.5702e-05 | 0.00021071 | met on the schematic |
 | squarer and buffer alone, duty cycle of CLK | at least 45, at most 55 | 46.62 | % | fs_hot | 46.62 | 52.074 | met on the schematic (stretch) |
 
 ## Misses and runs without a value
 
-- row mirror_supply, not measured: 1 of 8 runs gave no value: at sf_cold, ngspice: error: the regulated latch left its state during the supply steps; see build/crossings/spec/mirror_supply/sf_cold/run.log
+- row mirror_supply, missed on the schematic: 3.7186 % (at most 0.5) at sf_cold; 8 values from 0.2075 to 3.7186, 2 outside
 - row mirror_stability, not measured: 2 of 8 runs gave no value: at sf_cold, the command of bench mirror_loops exited with 1: mirror_loops: n9 at iin=0.0002: loop gain peaks at 0.298, never 1. A loop that should be there has no gain; see build/crossings/spec/mirror_loops/sf_cold/command.log
-- row loop_margin_scaled, not measured: 2 of 8 runs gave no value: at ss_cold_hv, the command of bench amp_loop exited with 1: amp_loop: ngspice failed on amp_loop_reg.sp: Error: measure  shift_1  when(WHEN) : out of interval (see amp_loop_reg.log); see build/crossings/spec/amp_loop/ss_cold_hv/command.log
-- row loop_margin_real, not measured: 2 of 8 runs gave no value: at ss_cold_hv, the command of bench amp_loop exited with 1: amp_loop: ngspice failed on amp_loop_reg.sp: Error: measure  shift_1  when(WHEN) : out of interval (see amp_loop_reg.log); see build/crossings/spec/amp_loop/ss_cold_hv/command.log
-- row bank_monotonic, not measured: 1 of 8 runs gave no value: at sf_cold, ngspice: Error:  vdet_held equals what?., Error: no assignment found. and 2 more; see build/crossings/spec/bank/sf_cold/run.log
-- row bank_span_low, not measured: 1 of 8 runs gave no value: at sf_cold, ngspice: Error:  vdet_held equals what?., Error: no assignment found. and 2 more; see build/crossings/spec/bank/sf_cold/run.log
-- row bank_span_high, not measured: 1 of 8 runs gave no value: at sf_cold, ngspice: Error:  vdet_held equals what?., Error: no assignment found. and 2 more; see build/crossings/spec/bank/sf_cold/run.log
-- row bank_step, not measured: 1 of 8 runs gave no value: at sf_cold, ngspice: Error:  vdet_held equals what?., Error: no assignment found. and 2 more; see build/crossings/spec/bank/sf_cold/run.log
-- row power_up_reg, missed on the schematic: 1.62227 V (at most 0.16) at fs_hot; 8 values from 1.4432e-05 to 1.6223, 1 outside
+- row loop_margin_scaled, not measured: 1 of 8 runs gave no value: at ss_cold_hv, the command of bench amp_loop exited with 1: amp_loop: ngspice failed on amp_loop_reg.sp: Error: measure  shift_1  when(WHEN) : out of interval (see amp_loop_reg.log); see build/crossings/spec/amp_loop/ss_cold_hv/command.log
+- row loop_margin_real, not measured: 1 of 8 runs gave no value: at ss_cold_hv, the command of bench amp_loop exited with 1: amp_loop: ngspice failed on amp_loop_reg.sp: Error: measure  shift_1  when(WHEN) : out of interval (see amp_loop_reg.log); see build/crossings/spec/amp_loop/ss_cold_hv/command.log
+- row bank_span_high, missed on the schematic: 12.9792 pF (at least 13) at ss_rc_low; 8 values from 12.979 to 17.505, 1 outside
+- row bank_step, missed on the schematic: 0.20315 pF (at most 0.12) at ss_cold_hv; 8 values from 0.1509 to 0.20315, 8 outside
 
 ## Figures
 
 | Row | ss_cold_hv | ff_hot_lv | sf_cold | sf_hot | fs_cold | fs_hot | ff_rc_high | ss_rc_low |
 |---|---|---|---|---|---|---|---|---|
-| negative_resistance | 839.1 ohm | 569.3 ohm | 826.6 ohm | 628 ohm | 751.9 ohm | 551.1 ohm | 790.8 ohm | 616.6 ohm |
-| power_up_reg | 2.129e-05 V | 0.0002071 V | 2.298e-05 V | 3.492e-05 V | 1.89e-05 V | 1.622 V | 1.443e-05 V | 3.137e-05 V |
+| bank_monotonic | 0.1644 pF | 0.1276 pF | 0.1457 pF | 0.1459 pF | 0.1309 pF | 0.1455 pF | 0.1661 pF | 0.1271 pF |
+| bank_span_high | 17.5 pF | 13.11 pF | 15.59 pF | 14.88 pF | 14.75 pF | 15.01 pF | 16.77 pF | 12.98 pF |
+| bank_span_low | 6.758 pF | 5.52 pF | 6.068 pF | 6.164 pF | 6.079 pF | 6.185 pF | 6.785 pF | 5.538 pF |
+| bank_step | 0.2031 pF | 0.1541 pF | 0.1895 pF | 0.1693 pF | 0.1808 pF | 0.1734 pF | 0.1963 pF | 0.1509 pF |
+| mirror_supply | 0.3192 % | 0.4477 % | 3.719 % | 0.2075 % | 0.4978 % | 1.159 % | 0.4622 % | 0.2865 % |
+| negative_resistance | 861.5 ohm | 567.5 ohm | 826 ohm | 620 ohm | 752.5 ohm | 552 ohm | 784.3 ohm | 616.2 ohm |
+| power_up_reg | 2.214e-05 V | 0.0002107 V | 2.365e-05 V | 3.951e-05 V | 2.009e-05 V | 0.0001332 V | 1.57e-05 V | 3.655e-05 V |
 | squarer_duty | 51.86 % | 48.22 % | 52.07 % | 50.91 % | 47.01 % | 46.62 % | 50.83 % | 49.05 % |
