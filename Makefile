@@ -77,6 +77,17 @@ crossings: kit simulator numpy layout
 	  --samples 0 -j $(JOBS) --out build/crossings 2>&1 | tee build/crossings.log
 	$(PYTHON) crossings/report.py build/crossings build/crossings.log > doc/crossings.md
 
+# A crystal stop and restart in regulation at two corners, not run by CI
+RESTART_CORNERS := tt,ss_cold
+
+.PHONY: restart
+restart: kit simulator numpy layout
+	mkdir -p build
+	signoff sim doc/restart.toml restart --corner $(RESTART_CORNERS) --samples 0 -j 2 \
+	  --out build/restart 2>&1 | tee build/restart.log
+	$(PYTHON) doc/restart_report.py build/restart build/restart.log --corners $(RESTART_CORNERS) \
+	  --out doc/restart.md
+
 # The trim logic through the stock OpenROAD flow, kept in build/trim_flow
 trim-flow: logic-tools
 	@test -d "$(FLOW_HOME)" || { echo "FLOW_HOME is not set: it must point at the OpenROAD flow's folder"; exit 1; }
