@@ -155,7 +155,7 @@ benches. The flow's bench needs the OpenROAD flow scripts under `FLOW_HOME`.
 ERROR`. `make crossings` runs each block's bench at eight corners outside the
 five and writes `doc/crossings.md`; CI does not run it. `make restart` stops and
 restarts the crystal in regulation at tt and ss_cold and writes `doc/restart.md`.
-It takes about an hour and a half on two cores, and CI does not run it.
+It takes up to two hours on two cores, and CI does not run it.
 
 The project needs the `signoff` tool, which judges each row against the
 specification's limits in `signoff/aarxo.limits.toml`. Only its last line
