@@ -102,6 +102,17 @@ plots: kit simulator numpy matplotlib layout
 	  $(AMPLITUDE_SOURCE) --model-log $(MODEL_LOG)
 	@test -n "$(AMPLITUDE_SOURCE)" || echo "note: no whole run in $(OSC_RUNS), so doc/amplitude_esr.png was not redrawn"
 
+# Supply current block by block at tt, beside the osc bench's own, not run by CI
+.PHONY: supply-split
+SPLIT_RUNS := build/supply_split
+SPLIT_CODES ?= 32,46
+
+supply-split: kit simulator numpy layout
+	$(PYTHON) doc/supply_split.py deck --out build/supply_split.sp
+	signoff sim doc/supply_split.toml supply_split supply_osc --corner tt --samples 0 --at code=$(SPLIT_CODES) \
+	  -j 2 --out $(SPLIT_RUNS)
+	$(PYTHON) doc/supply_split.py table --split-runs $(SPLIT_RUNS)/spec/supply_split --osc-runs $(SPLIT_RUNS)/spec/supply_osc
+
 pending:
 	@cat signoff/pending
 

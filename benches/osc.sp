@@ -23,13 +23,23 @@ iref 0 IREF dc 10u pwl(0 0 {tramp} 10u)
 rref IREF 0 10Meg
 cref IREF 0 1p
 
-* Code 32, nearest 10 pF of effective load
-xbuf0 VSSB 0 0 VDDB VDDB B0 sky130_fd_sc_hd__buf_2
-xbuf1 VSSB 0 0 VDDB VDDB B1 sky130_fd_sc_hd__buf_2
-xbuf2 VSSB 0 0 VDDB VDDB B2 sky130_fd_sc_hd__buf_2
-xbuf3 VSSB 0 0 VDDB VDDB B3 sky130_fd_sc_hd__buf_2
-xbuf4 VSSB 0 0 VDDB VDDB B4 sky130_fd_sc_hd__buf_2
-xbuf5 VDDB 0 0 VDDB VDDB B5 sky130_fd_sc_hd__buf_2
+* Load code, 32 by default, nearest 10 pF of effective load
+* Each driver's input follows VDDB or VSSB as its bit of the code says.
+* A .if can't pick the ties instead, because it leaves the kit's own
+* parameters undefined in ngspice.
+.param code=32
+ebit0 D0 VSSB VDDB VSSB {code - 2*floor(code/2)}
+ebit1 D1 VSSB VDDB VSSB {floor(code/2) - 2*floor(code/4)}
+ebit2 D2 VSSB VDDB VSSB {floor(code/4) - 2*floor(code/8)}
+ebit3 D3 VSSB VDDB VSSB {floor(code/8) - 2*floor(code/16)}
+ebit4 D4 VSSB VDDB VSSB {floor(code/16) - 2*floor(code/32)}
+ebit5 D5 VSSB VDDB VSSB {floor(code/32) - 2*floor(code/64)}
+xbuf0 D0 0 0 VDDB VDDB B0 sky130_fd_sc_hd__buf_2
+xbuf1 D1 0 0 VDDB VDDB B1 sky130_fd_sc_hd__buf_2
+xbuf2 D2 0 0 VDDB VDDB B2 sky130_fd_sc_hd__buf_2
+xbuf3 D3 0 0 VDDB VDDB B3 sky130_fd_sc_hd__buf_2
+xbuf4 D4 0 0 VDDB VDDB B4 sky130_fd_sc_hd__buf_2
+xbuf5 D5 0 0 VDDB VDDB B5 sky130_fd_sc_hd__buf_2
 vssb VSSB 0 0
 
 xdut VDD 0 XI XO IREF B0 B1 B2 B3 B4 B5 CLK aarxo
