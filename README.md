@@ -154,6 +154,8 @@ benches. The flow's bench needs the OpenROAD flow scripts under `FLOW_HOME`.
 `make test`, and fails when a sign-off ends in `SIGNOFF FAIL` or `SIGNOFF
 ERROR`. `make crossings` runs each block's bench at eight corners outside the
 five and writes `doc/crossings.md`; CI does not run it.
+`make supply-split` prints the regulated supply current at tt block by block at
+codes 32 and 46 for the datasheet's table; CI does not run it either.
 
 The project needs the `signoff` tool, which judges each row against the
 specification's limits in `signoff/aarxo.limits.toml`. Only its last line
