@@ -156,6 +156,8 @@ ERROR`. `make crossings` runs each block's bench at eight corners outside the
 five and writes `doc/crossings.md`; CI does not run it. `make restart` stops and
 restarts the crystal in regulation at tt and ss_cold and writes `doc/restart.md`.
 It takes up to two hours on two cores, and CI does not run it.
+`make supply-split` prints the regulated supply current at tt block by block at
+codes 32 and 46 for the datasheet's table; CI does not run it either.
 
 The project needs the `signoff` tool, which judges each row against the
 specification's limits in `signoff/aarxo.limits.toml`. Only its last line
