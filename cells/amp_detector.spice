@@ -173,12 +173,27 @@ xch17 VSS VDET VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=
 * detector's no-swing level, and the loop regulates where the swing takes
 * VDET there. Through the bypass the replica's 40 uA charges the VSET
 * filter in about 1 us at power-up.
-xprep VSS VBD sr sr sky130_fd_pr__pfet_01v8_lvt w=320 l=0.5 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9
+* The replica's gate takes dg's mean through two 0.5 us sections, not VBD,
+* so that every path from XI into the pair passes dg's bias network alike.
+* A step of XI's DC level then moves VDET, pk and vsr together, and VSET,
+* which is vsr below its filter's corner and pk above it, moves with them.
+* On VBD, the step stayed on VSET for its filter's 1.2 ms and the swing
+* dipped after a crystal restart. The filter lags dg by about 0.5 us, so
+* at the release, while XI's DC level still slides, vsr is off dg's mean by
+* that lag times the slide; 5 pF sections (1.7 us) left 4 mV at tt. The
+* 24 MHz ripple on dga, about 2 mV, is filtered again by the VSET bypass's
+* own resistance into 60 pF before the release freezes it.
+xra1 dg da1 VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xra2 da1 dga VSS sky130_fd_pr__res_high_po w=0.35 l=100
+xca1 da1 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xca2 dga VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xprep VSS dga sr sr sky130_fd_pr__pfet_01v8_lvt w=320 l=0.5 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9
 xpl2 sq2 pbf VDD VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=2 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1
 xpc2 sr pbl sq2 VDD sky130_fd_pr__pfet_01v8_lvt w=96 l=1 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1
-* about 5.7 kOhm, 0.11 V at 20 uA, trimmed so that ESR 80 and 20 Ohm land
-* inside 0.5 to 0.9 Vpp at every corner
-xrp sr vsr VSS sky130_fd_pr__res_high_po w=1 l=15
+* about 6.3 kOhm, 0.125 V at 20 uA, trimmed so that ESR 80 and 20 Ohm land
+* inside 0.5 to 0.9 Vpp at every corner; 1 kOhm more since the regulator's
+* smaller tail moved its regulated input by about 20 mV
+xrp sr vsr VSS sky130_fd_pr__res_high_po w=1 l=18.1
 xnrp vsr NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * VSET low-pass, 20 MOhm and 60 pF, corner near 130 Hz
@@ -236,8 +251,11 @@ xrs40 ns39 VSET VSS sky130_fd_pr__res_high_po w=0.35 l=540
 * cancel in the pair and the swing counts twice. VSET's DC level still comes
 * from the replica.
 xnsf VDD dg pk pk sky130_fd_pr__nfet_01v8_lvt w=960 l=0.5 nf=96 ad=139.2 as=142.1 pd=987.8 ps=1008.4
-* 120 uA sink, large for flicker noise
-xnsk pk NB VSS VSS sky130_fd_pr__nfet_01v8 w=96 l=8 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.1
+* 60 uA sink, large for flicker noise
+* 120 uA before the regulator's tail was cut in regulation; with the pair's
+* lower transconductance the follower's noise at half the current costs
+* less than it did, and its 60 uA come off the supply current.
+xnsk pk NB VSS VSS sky130_fd_pr__nfet_01v8 w=48 l=8 nf=6 ad=6.96 as=8.12 pd=49.74 ps=58.05
 * hold, about 100 pF
 xpkc1 VSS pk VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58
 xpkc2 VSS pk VSS VSS sky130_fd_pr__nfet_01v8_lvt w=40 l=20 ad=11.6 as=11.6 pd=80.58 ps=80.58

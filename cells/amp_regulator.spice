@@ -17,9 +17,10 @@ xka IIN cg ca VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=20 ad=29 as=31.9 pd
 xkb sense cg cb VSS sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=20 ad=29 as=31.9 pd=205.8 ps=226.4
 
 * Cascode gate, the pair's source level plus a regular-VT diode
-* xcr copies the VSET side at its density (5 uA), so sr follows sa over the
-* corners; the diode's higher threshold leaves the pair about 0.2 V.
-xcr VDD VSET sr VSS sky130_fd_pr__nfet_01v8_lvt w=13 l=1 ad=3.77 as=3.77 pd=26.58 ps=26.58
+* xcr copies the VSET side at its density (5 uA against about 85 uA in
+* regulation), so sr follows sa over the corners; the diode's higher
+* threshold leaves the pair about 0.2 V.
+xcr VDD VSET sr VSS sky130_fd_pr__nfet_01v8_lvt w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 * 10 uA, half through the diode
 xct sr NB VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcd cg cg sr VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -29,16 +30,20 @@ xcn pcb NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.
 xcp pcb pcb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xcq cg pcb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* 180 uA of tail in two halves, long for flicker noise
-xta sa NB VSS VSS sky130_fd_pr__nfet_01v8 w=144 l=16 nf=8 ad=20.88 as=26.1 pd=146.3 ps=182.9
-xtb sa NB VSS VSS sky130_fd_pr__nfet_01v8 w=144 l=16 nf=8 ad=20.88 as=26.1 pd=146.3 ps=182.9
+* 120 uA of tail, long for flicker noise
+* 180 uA before, of which the VSET side returned up to 117 uA to VDD in
+* regulation. With 120 uA the pair passes VDET to the core at about 4.5 mS
+* instead of 6 at 340 uA, so the detector's noise counts less, and 120 uA
+* still reach 625 uA of core current against at most about 320 uA that any
+* corner regulates at. The VSET side carries 53 uA or more at the top of
+* the regulated range, above the set comparator's trip.
+xta sa NB VSS VSS sky130_fd_pr__nfet_01v8 w=192 l=16 nf=8 ad=27.84 as=34.8 pd=194.3 ps=242.9
 * floor, 5 uA into IIN at any swing
 xfl IIN NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Regulated detector
 * A 1/36 copy of the VSET side's current against 2.5 uA trips once that side
-* carries half of the tail, 90 uA. In regulation it carries two thirds or
-* more. With no swing and a supply near 1 V it carries up to a fifth at
+* carries 90 uA. In regulation it carries 53 to 117 of the 120 uA of tail. With no swing and a supply near 1 V it carries up to a fifth at
 * ff_hot, and a trip at 50 uA set REG there on slow ramps.
 * The sense diode is wide so that its VSG stays near 0.7 V at ss_cold and
 * the VSET side keeps 0.2 V of VDS at 1.62 V; at W=20 it fell into triode
