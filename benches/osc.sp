@@ -23,7 +23,7 @@ iref 0 IREF dc 10u pwl(0 0 {tramp} 10u)
 rref IREF 0 10Meg
 cref IREF 0 1p
 
-* Load code, 32 by default, nearest 10 pF of effective load
+* Load code, 32 (mid-scale) by default
 * Each driver's input follows VDDB or VSSB as its bit of the code says.
 * A .if can't pick the ties instead, because it leaves the kit's own
 * parameters undefined in ngspice.

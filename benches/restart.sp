@@ -32,7 +32,7 @@ iref 0 IREF dc 10u pwl(0 0 {tramp} 10u)
 rref IREF 0 10Meg
 cref IREF 0 1p
 
-* Code 32, nearest 10 pF of effective load
+* Code 32, mid-scale, as in the osc bench
 xbuf0 VSSB 0 0 VDDB VDDB B0 sky130_fd_sc_hd__buf_2
 xbuf1 VSSB 0 0 VDDB VDDB B1 sky130_fd_sc_hd__buf_2
 xbuf2 VSSB 0 0 VDDB VDDB B2 sky130_fd_sc_hd__buf_2

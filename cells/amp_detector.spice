@@ -23,17 +23,23 @@ xrb8 nb7 nb8 VSS sky130_fd_pr__res_high_po w=0.35 l=1200
 xrb9 nb8 nb9 VSS sky130_fd_pr__res_high_po w=0.35 l=1200
 xrb10 nb9 nb10 VSS sky130_fd_pr__res_high_po w=0.35 l=1200
 xrb11 nb10 dg VSS sky130_fd_pr__res_high_po w=0.35 l=1200
-* power-up bypass of the 400 us network, 22 kOhm and transmission gates
+* power-up bypass of the 400 us network, 47 kOhm and transmission gates
 * It stays closed for about 8 us after REG rises, while XI's DC level falls
-* as the core turns class C, and holds dg at VBD meanwhile. Opened with REG,
-* dg kept that step for the network's 400 us and the loop regulated at half
-* the swing. XI's DC level settles through the core's 50 kOhm in a few us.
+* as the core turns class C, and holds dg near VBD meanwhile. Opened with
+* REG, dg kept that step for the network's 400 us and the loop regulated at
+* half the swing. XI's DC level settles through the core's 50 kOhm in a few
+* us. The swing's current through the bypass loads XI, so the swing grows
+* when the bypass opens, and VSET, which follows pk, keeps half that step
+* against the replica for its 1.2 ms: 22 kOhm left 2.5 mV at tt with ESR
+* 20 Ohm, 47 kOhm 1.0 mV. The slide current now holds dg further from VBD
+* until the release, which the replica follows, since its gate is on dg's
+* mean.
 * A gate on both ends, so that the open path hangs no resistor on dg: the
-* 22 kOhm alone, through the capacitor, would add 3 nV/rtHz there. The 20 pF
+* resistor alone, through the capacitor, would add several nV/rtHz there. The 20 pF
 * on nbb keeps the swing on dg out of VBD, whose dip had moved VSET by 35 mV.
 xbdp1 dg hold nbs VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbdn1 dg track nbs VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xrbb nbs nbb VSS sky130_fd_pr__res_high_po w=0.35 l=22
+xrbb nbs nbb VSS sky130_fd_pr__res_high_po w=0.35 l=50
 xcbb1 VSS nbb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xcbb2 VSS nbb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=15 ad=8.7 as=8.7 pd=60.58 ps=60.58
 xcbb3 VSS nbb VSS VSS sky130_fd_pr__nfet_01v8_lvt w=30 l=15 ad=8.7 as=8.7 pd=60.58 ps=60.58
