@@ -29,9 +29,11 @@ RN_FAST_S = 3e-6
 RN_WINDOW_CYCLES = 24
 
 # Steps of the core current and of the drive at each operating point, for XI's DC level
+# Each step is read against a run from the same start with no step, because XI's level still drifts by
+# a few mV over the following tens of us, as much as a step moves it.
 DYN_STEP = 0.05
 DYN_START_S = 7e-6
-DYN_RECORD_S = 5e-6
+DYN_RECORD_S = 10e-6
 
 # Detector run: static levels, a small step up and back down at the middle level, then a step of XI's DC level
 DET_LEVELS = (0.4, 0.55, 0.7, 0.85, 1.0)
@@ -41,10 +43,24 @@ DET_STEP_S = 4e-6
 DET_DC_STEP_V = 0.01
 DET_WINDOW_CYCLES = 12
 
+# VSET drifts back to the replica's level through its 1.2 ms filter during the whole run, by up to
+# 0.2 mV/us. A line fitted to the record before each detector step is taken off as its baseline.
+DRIFT_FIT_S = 1.5e-6
+DRIFT_RESIDUAL_SHARE = 0.01
+
+# Detector .ac at XI's DC level: its shape below the join, the step records above it
+DET_AC_JOIN_HZ = 40e3
+DET_AC_AGREE = 0.04
+DET_AC_FLAT = 0.01
+
+# Loop gain from 1 Hz, two decades below VSET's corner and the real crystal's envelope pole
+LOOP_FREQUENCY = np.logspace(0, 7, 1401)
+
 # Settling tests on the last two windows of each level
 RN_SETTLED_OHM = 1.0
 RN_SETTLED_SHARE = 0.02
 DET_SETTLED_V = 0.5e-3
+STEP_SETTLED_SHARE = 0.02
 
 
 class LoopError(Exception):
@@ -136,26 +152,70 @@ def cycle_mean(time, value, start, stop, frequency=FREQUENCY, points=64):
     return centre, mean
 
 
-def step_response(centre, mean, step_time, size):
-    """Frequency response H(f) of a step of SIZE applied at STEP_TIME, settled by the end.
+def step_record(centre, mean, step_time, size, drift=False, period=1.0 / FREQUENCY):
+    """Times after STEP_TIME and the response to a unit step there, from one-cycle means.
 
-    H(s) = s * integral of h over the record + h(end) * exp(-s T), h the response to a unit step.
+    The level before the step comes from windows that end before it. With DRIFT it is a line fitted over
+    DRIFT_FIT_S and carried on past the step.
     """
-    before = mean[centre < step_time]
-    if before.size < 8:
-        raise LoopError("too little record before the step")
-    baseline = before[-8:].mean()
+    clear = centre <= step_time - period / 2
     after = centre >= step_time
+    if np.count_nonzero(after) < 2:
+        raise LoopError("too little record after the step")
+    if drift:
+        fit = clear & (centre >= step_time - period / 2 - DRIFT_FIT_S)
+        if np.count_nonzero(fit) < 16:
+            raise LoopError("too little record before the step to fit its drift")
+        slope, level = np.polyfit(centre[fit] - step_time, mean[fit], 1)
+        residual = float(np.max(np.abs(mean[fit] - level - slope * (centre[fit] - step_time))))
+        baseline = level + slope * (centre[after] - step_time)
+    else:
+        before = mean[clear]
+        if before.size < 8:
+            raise LoopError("too little record before the step")
+        baseline = before[-8:].mean()
     t = centre[after] - step_time
     h = (mean[after] - baseline) / size
+    if drift and residual > DRIFT_RESIDUAL_SHARE * np.max(np.abs(h * size)):
+        raise LoopError(f"the record before the step strays {residual * 1e3:.3g} mV from a straight drift, "
+                        f"against a response of up to {np.max(np.abs(h * size)) * 1e3:.3g} mV")
+    return t, h
 
+
+def frequency_response(t, h):
+    """H(f) of a unit step response h(t), settled by the record's end.
+
+    H(s) = s * integral of h over the record + h(end) * exp(-s T).
+    """
     def response(frequency):
-        s = 2j * math.pi * np.atleast_1d(frequency)[:, None]
-        weights = np.exp(-s * t[None, :])
-        integral = np.trapezoid(h[None, :] * weights, t, axis=1)
-        return s[:, 0] * integral + h[-1] * np.exp(-s[:, 0] * t[-1])
+        s = 2j * math.pi * np.atleast_1d(np.asarray(frequency, dtype=float))
+        integral = np.empty(s.size, dtype=complex)
+        # in blocks, to keep the weight matrix small
+        for first in range(0, s.size, 64):
+            block = s[first:first + 64, None]
+            integral[first:first + 64] = np.trapezoid(h[None, :] * np.exp(-block * t[None, :]), t, axis=1)
+        return s * integral + h[-1] * np.exp(-s * t[-1])
 
-    return h[-1], response
+    return response
+
+
+def step_response(centre, mean, step_time, size, drift=False, period=1.0 / FREQUENCY):
+    """Final value and frequency response H(f) of a step of SIZE applied at STEP_TIME."""
+    t, h = step_record(centre, mean, step_time, size, drift, period)
+    return h[-1], frequency_response(t, h)
+
+
+def check_settled(t, h, label, cycles=DET_WINDOW_CYCLES, frequency=FREQUENCY):
+    """Fails unless the means of h over the record's last two spans of CYCLES differ by at most
+    STEP_SETTLED_SHARE of h's largest value.
+    """
+    span = cycles / frequency
+    last = h[t > t[-1] - span]
+    before = h[(t > t[-1] - 2 * span) & (t <= t[-1] - span)]
+    if last.size == 0 or before.size == 0:
+        raise LoopError(f"{label}: the record is too short to check that it settled")
+    if abs(last.mean() - before.mean()) > STEP_SETTLED_SHARE * np.max(np.abs(h)):
+        raise LoopError(f"{label}: not settled by the end of its record, {before.mean():.4g} then {last.mean():.4g}")
 
 
 # Loop composition
@@ -247,7 +307,7 @@ def loop_gain(frequency, regulator, detector, plant_gain, envelope_pole):
 
 
 def phase_margin(frequency, gain, label):
-    """Phase margin in degrees at the highest unity crossing, and that frequency."""
+    """Phase margin in degrees, the least over every unity crossing, and the frequency of that crossing."""
     magnitude = np.abs(gain)
     if gain[0].real <= 0 or abs(gain[0].imag) > abs(gain[0].real):
         raise LoopError(f"{label}: the loop gain at {frequency[0]:.3g} Hz is {gain[0]:.3g}, "
@@ -258,13 +318,96 @@ def phase_margin(frequency, gain, label):
     if magnitude[-1] >= 1:
         raise LoopError(f"{label}: the loop gain is still {magnitude[-1]:.3g} at {frequency[-1]:.3g} Hz")
     phase = np.degrees(np.unwrap(np.angle(gain)))
-    above = np.nonzero(magnitude >= 1)[0][-1]
     log_m = np.log10(magnitude)
-    share = -log_m[above] / (log_m[above + 1] - log_m[above])
-    crossover = 10 ** (np.log10(frequency[above])
-                       + share * (np.log10(frequency[above + 1]) - np.log10(frequency[above])))
-    margin = 180.0 + phase[above] + share * (phase[above + 1] - phase[above])
-    return float(margin), float(crossover)
+    log_f = np.log10(frequency)
+    crossings = []
+    for index in np.nonzero((log_m[:-1] >= 0) != (log_m[1:] >= 0))[0]:
+        share = -log_m[index] / (log_m[index + 1] - log_m[index])
+        crossover = 10 ** (log_f[index] + share * (log_f[index + 1] - log_f[index]))
+        margin = 180.0 + phase[index] + share * (phase[index + 1] - phase[index])
+        crossings.append((float(margin), float(crossover)))
+    return min(crossings)
+
+
+# Detector's slow paths
+
+def sweep_value(frequency, points, values, label):
+    """Complex VALUES on the sweep POINTS at FREQUENCY, linear in log f; nothing outside the sweep."""
+    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+    if frequency.min() < points[0] * (1 - 1e-9) or frequency.max() > points[-1] * (1 + 1e-9):
+        raise LoopError(f"{label}: {frequency.min():.3g} to {frequency.max():.3g} Hz is outside its sweep, "
+                        f"{points[0]:.3g} to {points[-1]:.3g} Hz")
+    position = np.log(frequency)
+    logs = np.log(points)
+    values = np.asarray(values, dtype=complex)
+    return np.interp(position, logs, values.real) + 1j * np.interp(position, logs, values.imag)
+
+
+def join_slow(record, points, values, join, label):
+    """RECORD above JOIN; below it the shape of the .ac VALUES, scaled to meet RECORD at JOIN."""
+    scale = complex(record(join)[0] / sweep_value(join, points, values, label)[0])
+
+    def response(frequency):
+        frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+        out = np.empty(frequency.size, dtype=complex)
+        low = frequency < join
+        if np.any(low):
+            out[low] = scale * sweep_value(frequency[low], points, values, label)
+        if np.any(~low):
+            out[~low] = record(frequency[~low])
+        return out
+
+    return response
+
+
+def record_against_ac(record, points, values, join, label):
+    """A log line comparing RECORD with the .ac at half, one and two times JOIN; too far apart fails."""
+    near = join * np.array([0.5, 1.0, 2.0])
+    ratios = record(near) / sweep_value(near, points, values, label)
+    text = ", ".join(f"{abs(ratio):.4f} at {math.degrees(np.angle(ratio)):+.2f} deg ({f / 1e3:g} kHz)"
+                     for ratio, f in zip(ratios, near))
+    worst = float(np.max(np.abs(ratios - 1)))
+    if worst > DET_AC_AGREE:
+        raise LoopError(f"{label}: the step record and the .ac are {worst:.1%} apart near the join, "
+                        f"record over .ac {text}")
+    return f"join {label}: record over .ac {text}"
+
+
+def detector_paths(swing_records, level_records, ac, join=DET_AC_JOIN_HZ):
+    """H_det of each step direction, H_dc, and log lines, with the slow paths of the .ac below JOIN.
+
+    swing_records: (VDET, VSET) responses per Vpp for each direction. level_records: (VDET, VSET) responses
+    per volt of XI's DC level. ac: frequency and the .ac responses of VDET, VSET and pk to XI's DC level.
+    The swing reaches VSET through pk, so its VSET share follows the pk-to-VSET transfer below JOIN.
+    """
+    points, vdet_ac, vset_ac, pk_ac = ac
+    if points[0] > LOOP_FREQUENCY[0] * (1 + 1e-9) or points[-1] < 2 * join:
+        raise LoopError(f"the detector's .ac runs from {points[0]:.3g} to {points[-1]:.3g} Hz, "
+                        f"short of {LOOP_FREQUENCY[0]:.3g} to {2 * join:.3g} Hz")
+    transfer = vset_ac / pk_ac
+    near = sweep_value(join * np.array([0.5, 1.0, 2.0]), points, transfer, "pk to VSET")
+    change = float(np.max(np.abs(near / near[1] - 1)))
+    if change > DET_AC_FLAT:
+        raise LoopError(f"the pk-to-VSET transfer changes by {change:.2%} within an octave of the join, "
+                        "so VSET's filter is not done there")
+    log = [f"join pk to VSET: {abs(near[1]):.4f} at {math.degrees(np.angle(near[1])):+.2f} deg "
+           f"at {join / 1e3:g} kHz, {change:.2%} change over an octave either side"]
+
+    responses = []
+    for vdet, vset in swing_records:
+        vset_share = join_slow(vset, points, transfer, join, "pk to VSET")
+        responses.append(lambda frequency, vdet=vdet, vset_share=vset_share: vdet(frequency) - vset_share(frequency))
+
+    parts = []
+    for record, values, name in zip(level_records, (vdet_ac, vset_ac), ("VDET", "VSET")):
+        label = f"{name} per volt of XI's DC level"
+        log.append(record_against_ac(record, points, values, join, label))
+        parts.append(join_slow(record, points, values, join, label))
+
+    def level(frequency):
+        return parts[0](frequency) - parts[1](frequency)
+
+    return responses, level, log
 
 
 # Simulation
@@ -337,37 +480,47 @@ def forced_runs(workdir, header, netlist, template):
     return points
 
 
-def xi_level_response(workdir, header, netlist, template, current, amplitude, kind, label):
-    """Step response of XI's DC level in the forced circuit at (current, amplitude).
+def xi_level_paths(workdir, header, netlist, template, current, amplitude, tag):
+    """Responses of XI's DC level per ampere of core current and per Vpp of swing at (current, amplitude).
 
-    kind "current" steps the core current by DYN_STEP, kind "drive" the drive amplitude. Returns the
-    size of the step actually taken (A or Vpp) and the response H(f) of XI's DC level per unit step.
+    One run steps the core current by -DYN_STEP, one steps the drive by +DYN_STEP, and one takes no step.
+    Each response is read from the difference between its run and the one with no step.
     """
     period = 1.0 / FREQUENCY
     start = round(DYN_START_S / period) * period
     end = start + round(DYN_RECORD_S / period) * period
     drive = DRIVE_PER_VPP * amplitude
-    parameters = {"ibias": current, "idrive": drive, "fdrive": FREQUENCY, "tfast": RN_FAST_S,
-                  "tstep": start, "istep": 0.0, "idstep": 0.0, "tstop": end}
-    if kind == "current":
-        parameters["istep"] = -DYN_STEP * current
-    else:
-        parameters["idstep"] = DYN_STEP * drive
-    deck = workdir / f"amp_loop_{label}.sp"
-    write_deck(deck, template, header, netlist, parameters)
-    wave = workdir / "amp_loop_rn.txt"
-    wave.unlink(missing_ok=True)
-    run_ngspice(deck, workdir)
-    time, xi, xo, iout = read_columns(wave, ["time", "v(xi)", "v(xo)", "i(vsense)"])
-    wave.rename(workdir / f"amp_loop_{label}.txt")
+    runs = {}
+    for kind, current_step, drive_step in (("still", 0.0, 0.0), ("current", -DYN_STEP * current, 0.0),
+                                           ("drive", 0.0, DYN_STEP * drive)):
+        name = f"amp_loop_{kind}_{tag}"
+        deck = workdir / f"{name}.sp"
+        write_deck(deck, template, header, netlist,
+                   {"ibias": current, "idrive": drive, "fdrive": FREQUENCY, "tfast": RN_FAST_S,
+                    "tstep": start, "istep": current_step, "idstep": drive_step, "tstop": end})
+        wave = workdir / "amp_loop_rn.txt"
+        wave.unlink(missing_ok=True)
+        run_ngspice(deck, workdir)
+        runs[kind] = read_columns(wave, ["time", "v(xi)", "v(xo)", "i(vsense)"])
+        wave.rename(workdir / f"{name}.txt")
 
-    before = rn_point(time, xi, xo, iout, start, drive)
-    after = rn_point(time, xi, xo, iout, end, drive * (1 + (DYN_STEP if kind == "drive" else 0.0)))
-    size = after[2] - before[2] if kind == "current" else after[1] - before[1]
-    if abs(size) < 0.2 * DYN_STEP * abs(current if kind == "current" else amplitude):
-        raise LoopError(f"{label}: the {kind} step took only {size:.3g}")
-    centre, mean = cycle_mean(time, xi, start - 0.5e-6, end - period)
-    return size, step_response(centre, mean, start, size)[1]
+    still = runs["still"]
+    still_end = rn_point(*still, end, drive)
+    still_mean = cycle_mean(still[0], still[1], start - 0.5e-6, end - period)[1]
+    paths = []
+    for kind in ("current", "drive"):
+        time, xi, xo, iout = runs[kind]
+        after = rn_point(time, xi, xo, iout, end, drive * (1 + (DYN_STEP if kind == "drive" else 0.0)))
+        size = after[2] - still_end[2] if kind == "current" else after[1] - still_end[1]
+        if abs(size) < 0.2 * DYN_STEP * abs(current if kind == "current" else amplitude):
+            raise LoopError(f"{kind} step, {tag}: the step took only {size:.3g}")
+        centre, mean = cycle_mean(time, xi, start - 0.5e-6, end - period)
+        # the drive's step starts on a peak, a quarter period late
+        step_time = start + (period / 4 if kind == "drive" else 0.0)
+        t, h = step_record(centre, mean - still_mean, step_time, size)
+        check_settled(t, h, f"XI's DC level after the {kind} step, {tag}")
+        paths.append(frequency_response(t, h))
+    return paths
 
 
 def detector_table():
@@ -413,8 +566,6 @@ def detector_run(workdir, header, netlist, template, xi_level):
     wave.unlink(missing_ok=True)
     run_ngspice(deck, workdir)
     time, xi, vdet, vset = read_columns(wave, ["time", "v(xi)", "v(vdet)", "v(vset)"])
-    # The pair sees VDET - VSET. VSET's DC level is the replica's, but above its filter corner it may follow dg.
-    difference = vdet - vset + vset[0]
 
     period = 1.0 / FREQUENCY
     levels = []
@@ -431,19 +582,35 @@ def detector_run(workdir, header, netlist, template, xi_level):
     if np.any(np.diff(swings) <= 0) or np.any(np.diff(outputs) >= 0):
         raise LoopError("VDET does not fall as the XI swing grows")
 
+    # VDET and VSET separately, since VSET's share rolls off below its filter's corner
+    def records(start, stop, size):
+        out = []
+        for signal in (vdet, vset):
+            centre, mean = cycle_mean(time, signal, start - DRIFT_FIT_S - period, stop - period)
+            out.append(step_record(centre, mean, start, size, drift=True))
+        (t, h_vdet), (_, h_vset) = out
+        return t, h_vdet, h_vset
+
     middle = DET_LEVELS[len(DET_LEVELS) // 2]
-    responses = []
-    for start, size in ((steps[1], middle * DET_STEP), (steps[2], -middle * DET_STEP)):
-        centre, mean = cycle_mean(time, difference, start - 0.5e-6, start + DET_STEP_S - period)
-        final = float(np.mean(sample(time, difference, window_grid(start + DET_STEP_S, DET_WINDOW_CYCLES))))
-        late = float(np.mean(sample(time, difference, window_grid(start + DET_STEP_S - DET_WINDOW_CYCLES * period,
-                                                             DET_WINDOW_CYCLES))))
-        if abs(final - late) > 0.1 * abs(size) * abs(outputs[-1] - outputs[0]) / (swings[-1] - swings[0]):
-            raise LoopError("the detector's step response has not settled by the end of its window")
-        responses.append(step_response(centre, mean, start, size))
-    centre, mean = cycle_mean(time, difference, steps[3] - 0.5e-6, stop - period)
-    level_response = step_response(centre, mean, steps[3], DET_DC_STEP_V)[1]
-    return swings, outputs, responses, level_response
+    swing_records = []
+    for start, size, direction in ((steps[1], middle * DET_STEP, "up"), (steps[2], -middle * DET_STEP, "down")):
+        t, h_vdet, h_vset = records(start, start + DET_STEP_S, size)
+        check_settled(t, h_vdet - h_vset, f"detector's swing step {direction}")
+        swing_records.append((frequency_response(t, h_vdet), frequency_response(t, h_vset)))
+    t, h_vdet, h_vset = records(steps[3], stop, DET_DC_STEP_V)
+    level_records = (frequency_response(t, h_vdet), frequency_response(t, h_vset))
+    return swings, outputs, swing_records, level_records
+
+
+def detector_ac_run(workdir, header, netlist, template, xi_level):
+    """Frequency and the responses of VDET, VSET and pk to XI's DC level, from the .ac at that level."""
+    deck = workdir / "amp_loop_det_ac.sp"
+    write_deck(deck, template, header, netlist, {"xi_level": xi_level})
+    wave = workdir / "amp_loop_det_ac.txt"
+    wave.unlink(missing_ok=True)
+    run_ngspice(deck, workdir)
+    frequency, columns = read_ac(wave, ["v(vdet)", "v(vset)", "v(xdet.pk)"])
+    return (frequency, *columns)
 
 
 def regulator_run(workdir, header, netlist, template):
@@ -456,22 +623,26 @@ def regulator_run(workdir, header, netlist, template):
     points = []
     for match in re.finditer(r"^reg_point (\d+) vdet (\S+) iout (\S+)", text, re.MULTILINE):
         index = int(match[1])
-        frequency, real, imag = read_ac(workdir / f"amp_loop_reg_ac_{index}")
-        points.append((float(match[3]), float(match[2]), frequency, real + 1j * imag))
+        frequency, (gain,) = read_ac(workdir / f"amp_loop_reg_ac_{index}")
+        points.append((float(match[3]), float(match[2]), frequency, gain))
     if len(points) < 3:
         raise LoopError(f"the regulator run gave {len(points)} small-signal points")
     points.sort(key=lambda point: point[0])
     return shift, iout, points
 
 
-def read_ac(path):
-    """Frequency and complex gain from wrdata of one complex vector."""
+def read_ac(path, names=("gain",)):
+    """Frequency and one complex array a name, from wrdata of complex vectors with wr_vecnames."""
     header, data = read_wrdata(path)
-    if [word.lower() for word in header[:2]] != ["frequency", "gain"] or data.shape[1] != 3:
-        raise LoopError(f"{path.name}: expected frequency and a complex gain, got {' '.join(header)!r}")
+    expected = ["frequency"] + [name.lower() for name in names for _ in range(2)]
+    if [word.lower() for word in header] != expected or data.shape[1] != len(expected):
+        raise LoopError(f"{path.name}: header is {' '.join(header)!r}, expected {' '.join(expected)!r}")
     if data.shape[0] < 2 or not np.all(np.isfinite(data)):
         raise LoopError(f"{path.name}: holds no usable sweep")
-    return data[:, 0], data[:, 1], data[:, 2]
+    frequency = data[:, 0]
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise LoopError(f"{path.name}: the frequencies do not rise")
+    return frequency, [data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index] for index in range(len(names))]
 
 
 def main(argv=None):
@@ -479,6 +650,7 @@ def main(argv=None):
     parser.add_argument("--rn-deck", default="benches/amp_loop_rn.sp")
     parser.add_argument("--det-deck", default="benches/amp_loop_det.sp")
     parser.add_argument("--reg-deck", default="benches/amp_loop_reg.sp")
+    parser.add_argument("--det-ac-deck", default="benches/amp_loop_det_ac.sp")
     parser.add_argument("--xi-level", type=float, default=0.45, help="XI's DC level in regulation, V")
     args = parser.parse_args(argv)
 
@@ -496,34 +668,35 @@ def main(argv=None):
         netlist = Path(netlist).resolve()
 
         reg_points = regulator_run(workdir, header, netlist, args.reg_deck)[2]
-        swings, outputs, responses, level_response = detector_run(workdir, header, netlist, args.det_deck,
-                                                                  args.xi_level)
+        swings, outputs, swing_records, level_records = detector_run(workdir, header, netlist, args.det_deck,
+                                                                      args.xi_level)
+        ac = detector_ac_run(workdir, header, netlist, args.det_ac_deck, args.xi_level)
+        responses, level_response, log = detector_paths(swing_records, level_records, ac)
         rn = NegativeResistance(forced_runs(workdir, header, netlist, args.rn_deck))
 
-        def xi_level_paths(esr, current, amplitude):
-            paths = []
-            for kind in ("current", "drive"):
-                size, response = xi_level_response(workdir, header, netlist, args.rn_deck, current, amplitude,
-                                                   kind, f"{kind}_esr{esr:g}")
-                paths.append(response)
-            return paths
+        def xi_level_responses(esr, current, amplitude):
+            return xi_level_paths(workdir, header, netlist, args.rn_deck, current, amplitude, f"esr{esr:g}")
 
-        figures = compose(rn, swings, outputs, responses, reg_points, level_response, xi_level_paths)
+        figures = compose(rn, swings, outputs, responses, reg_points, level_response, xi_level_responses)
     except (LoopError, OSError) as error:
         print(f"amp_loop: {error}", file=sys.stderr)
         return 1
 
+    for line in log:
+        print(line)
     for name, value in figures:
         print(f"{name} = {value:.4g}")
     return 0
 
 
-def compose(rn, swings, outputs, responses, reg_points, level_response=None, xi_level_paths=None):
+def compose(rn, swings, outputs, responses, reg_points, level_response=None, xi_level_paths=None,
+            frequency=LOOP_FREQUENCY):
     """Figures of both crystals at both ESRs; the margins are the worst of every case.
 
-    level_response(f) is VDET per volt of XI's DC level. xi_level_paths(esr, I0, A0) gives the responses
-    of XI's DC level per ampere of core current and per Vpp of swing at that operating point. Without
-    them the loop is the envelope path alone.
+    responses are H_det(f) for each direction of the detector's step. level_response(f) is H_dc, VDET - VSET
+    per volt of XI's DC level. xi_level_paths(esr, I0, A0) gives the responses of XI's DC level per ampere
+    of core current and per Vpp of swing at that operating point. Without them the loop is the envelope
+    path alone.
     """
     reg_currents = np.array([point[0] for point in reg_points])
     reg_vdet = np.array([point[1] for point in reg_points])
@@ -533,7 +706,6 @@ def compose(rn, swings, outputs, responses, reg_points, level_response=None, xi_
     def current_at(vdet):
         return float(np.exp(np.interp(vdet, reg_vdet, np.log(reg_currents), left=np.nan, right=np.nan)))
 
-    frequency = np.logspace(1, 7, 1201)
     s = 2j * math.pi * frequency
     figures = []
     margins = {name: [] for name in CRYSTALS}
@@ -546,8 +718,7 @@ def compose(rn, swings, outputs, responses, reg_points, level_response=None, xi_
             raise LoopError(f"ESR {esr:g} Ohm: dR_n/dI = {dr_di:.4g} and dR_n/dA = {dr_da:.4g}, "
                             "the core's negative resistance has the wrong slopes")
         plant_gain = dr_di / abs(dr_da)
-        responses_at = [np.interp(frequency, point[2], point[3].real)
-                        + 1j * np.interp(frequency, point[2], point[3].imag) for point in reg_points]
+        responses_at = [sweep_value(frequency, point[2], point[3], "the regulator's .ac") for point in reg_points]
         regulator = interpolate_log(reg_currents, responses_at, current)
         if xi_level_paths is None:
             per_current = per_swing = np.zeros(frequency.size)
@@ -558,17 +729,24 @@ def compose(rn, swings, outputs, responses, reg_points, level_response=None, xi_
         tag = f"esr{esr:g}"
         figures += [(f"a0_{tag}_vpp", amplitude), (f"i0_{tag}_ua", current * 1e6),
                     (f"plant_{tag}_vpp_per_ma", plant_gain * 1e-3)]
-        for direction, (static, response) in zip(("up", "down"), responses):
+        for crystal, inductance in CRYSTALS.items():
+            figures.append((f"pole_{crystal}_{tag}_hz", amplitude * abs(dr_da) / (2 * inductance) / (2 * math.pi)))
+        for direction, response in zip(("up", "down"), responses):
             detector = response(frequency)
             for crystal, inductance in CRYSTALS.items():
                 pole = amplitude * abs(dr_da) / (2 * inductance)
                 envelope = plant_gain * pole / (s + pole)
-                # VDET sees the swing through the detector and XI's DC level through the coupling
-                gain = -regulator * (detector * envelope + level * (per_current + per_swing * envelope))
-                margin, crossover = phase_margin(frequency, gain, f"{crystal} crystal, ESR {esr:g} Ohm, step {direction}")
+                # VDET - VSET sees the swing through the detector and XI's DC level through the coupling
+                swing_path = -regulator * detector * envelope
+                level_path = -regulator * level * (per_current + per_swing * envelope)
+                label = f"{crystal} crystal, ESR {esr:g} Ohm, step {direction}"
+                margin, crossover = phase_margin(frequency, swing_path + level_path, label)
+                at = np.argmin(np.abs(np.log(frequency / crossover)))
                 margins[crystal].append(margin)
-                figures.append((f"fc_{crystal}_{tag}_{direction}_khz", crossover * 1e-3))
-                figures.append((f"pm_{crystal}_{tag}_{direction}_deg", margin))
+                name = f"{crystal}_{tag}_{direction}"
+                figures.append((f"fc_{name}_khz", crossover * 1e-3))
+                figures.append((f"pm_{name}_deg", margin))
+                figures.append((f"level_share_{name}", abs(level_path[at]) / abs(swing_path[at])))
     figures.append(("pm_scaled_deg", min(margins["scaled"])))
     figures.append(("pm_real_deg", min(margins["real"])))
     return figures

@@ -75,7 +75,7 @@ foreach shift $shifts
   let iout_dc = i(vsense)
   let vdet_dc = v(vdet)
   echo "reg_point $point vdet $&vdet_dc iout $&iout_dc"
-  ac dec 20 1k 100Meg
+  ac dec 20 1 100Meg
   let gain = i(vsense)
   wrdata amp_loop_reg_ac_$point gain
 end

@@ -42,8 +42,14 @@ vfast fast 0 pwl(0 1 {tfast} 1 {tfast + 5e-8} 0)
 
 * Drive in place of the motional arm
 idrive XO XI dc 0 sin(0 {idrive} {fdrive})
-* step of the drive by idstep at tstep, a whole number of periods, in phase
-idstep XO XI dc 0 sin(0 {idstep} {fdrive} {tstep})
+* step of the drive by idstep, in phase, from a peak a quarter period after
+* tstep. Started on a zero crossing, the step left idstep/(w C) on the pin
+* capacitance, a kick of 8 to 17 mV on XI's DC level that no change of the
+* crystal's slow envelope makes. Before its start the sine gives its offset
+* plus idstep sin(90 deg), which is zero, and the pwl source cancels the
+* offset after it.
+idstep XO XI dc 0 sin({-idstep} {idstep} {fdrive} {tstep + 0.25/fdrive} 0 90)
+idstepdc XO XI pwl(0 0 {tstep + 0.25/fdrive} 0 {tstep + 0.25/fdrive + 1e-12} {idstep})
 
 .control
 set num_threads=1

@@ -112,7 +112,7 @@ class Synthetic:
         return 1.2 - 0.42 * self.levels
 
     def regulator(self):
-        frequency = np.logspace(3, 8, 101)
+        frequency = np.logspace(0, 8, 161)
         points = []
         for current in (30e-6, 60e-6, 135e-6, 300e-6, 450e-6):
             vdet = 0.95 + 0.033 * math.log(current / 100e-6) * 2
@@ -121,7 +121,7 @@ class Synthetic:
 
 
 def first_order(gain, pole_hz):
-    return gain, lambda frequency: gain / (1 + 1j * np.atleast_1d(frequency) / pole_hz)
+    return lambda frequency: gain / (1 + 1j * np.atleast_1d(frequency) / pole_hz)
 
 
 def test_operating_point_known_answer():
@@ -170,10 +170,10 @@ def test_missing_ac_file_fails(tmp_path):
 
 
 def test_reads_ac_case():
-    frequency, real, imag = amp_loop.read_ac(CASES / "amp_loop_reg_ac")
+    frequency, (gain,) = amp_loop.read_ac(CASES / "amp_loop_reg_ac")
     assert frequency[0] == pytest.approx(1e3)
-    assert real[0] == pytest.approx(3.365e-3, rel=1e-3)
-    assert imag[0] < 0 and imag[-1] > 0
+    assert gain[0].real == pytest.approx(3.365e-3, rel=1e-3)
+    assert gain[0].imag < 0 and gain[-1].imag > 0
 
 
 def test_without_environment_fails(tmp_path):
@@ -188,10 +188,182 @@ def test_xi_level_path_adds_to_the_detector():
     # detector of -0.72 V/Vpp.
     case = Synthetic()
     flat = lambda value: (lambda frequency: np.full(np.atleast_1d(frequency).size, value, dtype=complex))
-    detector = [(-0.42, flat(-0.42))] * 2
+    detector = [flat(-0.42)] * 2
     with_path = dict(amp_loop.compose(case.grid(), case.levels, case.outputs(), detector, case.regulator(),
                                       flat(1.0), lambda esr, current, amplitude: (flat(0.0), flat(-0.3))))
-    stronger = [(-0.72, flat(-0.72))] * 2
+    stronger = [flat(-0.72)] * 2
     plain = dict(amp_loop.compose(case.grid(), case.levels, case.outputs(), stronger, case.regulator()))
     assert with_path["pm_scaled_deg"] == pytest.approx(plain["pm_scaled_deg"], abs=0.05)
     assert with_path["fc_scaled_esr80_up_khz"] == pytest.approx(plain["fc_scaled_esr80_up_khz"], rel=1e-3)
+
+
+# Baselines and drift of the step records
+
+def test_step_baseline_ends_before_the_step():
+    # An instant 10 mV step of XI's DC level under the carrier is exactly one volt per volt. Windows that
+    # straddle the step must not set the level before it.
+    time = np.arange(0, 3e-6, 1 / (F * 200))
+    step = 1.5e-6 + 0.3 / F
+    xi = 0.45 + 0.01 * (time >= step) + 0.35 * np.sin(W * time)
+    centre, mean = amp_loop.cycle_mean(time, xi, step - 1e-6, 2.9e-6)
+    static, response = amp_loop.step_response(centre, mean, step, 0.01)
+    assert static == pytest.approx(1.0, abs=2e-3)
+    assert response(np.array([1e3, 1e5])) == pytest.approx([1.0, 1.0], abs=5e-3)
+
+
+def drifting_step(gain=0.3, tau=0.2e-6, slope=-200.0, size=0.01, kink=0.0):
+    """One-cycle means of a first-order step response at t = 0 on a steady drift of SLOPE V/s."""
+    centre = np.arange(-3e-6, 4e-6, 1e-9)
+    rise = np.where(centre >= 0, 1 - np.exp(-np.clip(centre, 0, None) / tau), 0.0)
+    return centre, 1.28 + slope * centre + size * gain * rise + kink * (centre >= -1e-6)
+
+
+def test_drift_before_the_step_is_taken_off():
+    # VSET drifts by -0.2 mV/us. Left in, it takes 0.08 off a response of 0.3 over the 4 us record.
+    centre, mean = drifting_step()
+    static, response = amp_loop.step_response(centre, mean, 0.0, 0.01, drift=True)
+    corner = response(1 / (2 * math.pi * 0.2e-6))[0]
+    assert static == pytest.approx(0.3, rel=1e-3)
+    assert abs(corner) == pytest.approx(0.3 / math.sqrt(2), rel=0.01)
+    assert math.degrees(np.angle(corner)) == pytest.approx(-45.0, abs=0.5)
+    assert amp_loop.step_response(centre, mean, 0.0, 0.01)[0] == pytest.approx(0.3 - 0.08, abs=2e-3)
+
+
+def test_crooked_record_before_the_step_fails():
+    centre, mean = drifting_step(kink=0.5e-3)
+    with pytest.raises(amp_loop.LoopError, match="straight drift"):
+        amp_loop.step_response(centre, mean, 0.0, 0.01, drift=True)
+
+
+def test_unsettled_step_record_fails():
+    t = np.arange(0, 4e-6, 1e-9)
+    amp_loop.check_settled(t, 1 - np.exp(-t / 0.2e-6), "test")
+    with pytest.raises(amp_loop.LoopError, match="not settled"):
+        amp_loop.check_settled(t, 1 - np.exp(-t / 2e-6), "test")
+
+
+# Slow paths of the detector from its .ac
+
+AC_POINTS = np.logspace(0, 6, 121)
+
+
+def constant(value):
+    return lambda frequency: np.full(np.atleast_1d(frequency).size, value, dtype=complex)
+
+
+def high_pass(corner_hz, frequency=AC_POINTS):
+    return 1j * frequency / corner_hz / (1 + 1j * frequency / corner_hz)
+
+
+def test_join_carries_the_ac_corner_below_the_join():
+    # VSET's share of the swing through an RC high-pass at 130 Hz: 3 dB down and +45 deg at the corner.
+    joined = amp_loop.join_slow(constant(0.42), AC_POINTS, high_pass(130.0), 40e3, "test")
+    at_corner = joined(130.0)[0]
+    assert abs(at_corner) == pytest.approx(0.42 / math.sqrt(2), rel=5e-3)
+    assert math.degrees(np.angle(at_corner)) == pytest.approx(45.0, abs=0.5)
+    assert abs(joined(1.3)[0]) == pytest.approx(0.0042, rel=0.02)
+    assert joined(np.array([40e3, 1e5, 1e7])) == pytest.approx([0.42, 0.42, 0.42])
+
+
+def test_level_path_is_the_band_pass_of_the_two_filters():
+    # XI's level reaches VDET through dg's 400 Hz high-pass and VSET through that and VSET's own 130 Hz
+    # one, so VDET - VSET peaks at sqrt(400 * 130) Hz with 130 / 530 and no phase.
+    dg = high_pass(400.0)
+    ac = (AC_POINTS, dg, dg * high_pass(130.0), dg)
+    swing = [(constant(-0.39), constant(0.42)), (constant(-0.40), constant(0.43))]
+    responses, level, log = amp_loop.detector_paths(swing, (constant(1.0), constant(1.0)), ac)
+    peak = level(math.sqrt(400 * 130))[0]
+    assert abs(peak) == pytest.approx(130 / 530, rel=0.01)
+    assert math.degrees(np.angle(peak)) == pytest.approx(0.0, abs=1.0)
+    assert abs(level(1e5)[0]) < 1e-12
+    assert len(log) == 3 and "VDET per volt" in log[1] and "VSET per volt" in log[2]
+
+    # the swing counts once below VSET's corner and twice above it, each direction its own
+    assert responses[0](np.array([2.0, 20e3, 1e5])) == pytest.approx([-0.39, -0.81, -0.81], abs=0.01)
+    assert responses[1](np.array([2.0, 20e3, 1e5])) == pytest.approx([-0.40, -0.83, -0.83], abs=0.01)
+
+
+@pytest.mark.parametrize("record", [0.9, -1.0])
+def test_record_far_from_the_ac_fails(record):
+    ones = np.ones(AC_POINTS.size, dtype=complex)
+    with pytest.raises(amp_loop.LoopError, match="apart near the join"):
+        amp_loop.detector_paths([(constant(-0.39), constant(0.42))] * 2, (constant(record), constant(1.0)),
+                                (AC_POINTS, ones, ones, ones))
+
+
+def test_vset_filter_still_moving_at_the_join_fails():
+    ones = np.ones(AC_POINTS.size, dtype=complex)
+    with pytest.raises(amp_loop.LoopError, match="not done"):
+        amp_loop.detector_paths([(constant(-0.39), constant(0.42))] * 2, (constant(1.0), constant(1.0)),
+                                (AC_POINTS, ones, high_pass(20e3), ones))
+
+
+def test_ac_short_of_the_loop_grid_fails():
+    points = np.logspace(1, 6, 101)
+    ones = np.ones(points.size, dtype=complex)
+    with pytest.raises(amp_loop.LoopError, match="short of"):
+        amp_loop.detector_paths([(constant(-0.39), constant(0.42))] * 2, (constant(1.0), constant(1.0)),
+                                (points, ones, ones, ones))
+
+
+DET_AC_NAMES = ["v(vdet)", "v(vset)", "v(xdet.pk)"]
+
+
+def test_reads_detector_ac_case():
+    # VSET over pk in the case is an RC high-pass at 130 Hz.
+    frequency, (vdet, vset, pk) = amp_loop.read_ac(CASES / "amp_loop_det_ac", DET_AC_NAMES)
+    transfer = vset / pk
+    corner = int(np.argmin(np.abs(frequency - 130.0)))
+    assert frequency[corner] == pytest.approx(130.0)
+    assert abs(transfer[corner]) == pytest.approx(1 / math.sqrt(2), rel=1e-3)
+    assert math.degrees(np.angle(transfer[corner])) == pytest.approx(45.0, abs=0.1)
+    assert vdet[-1] == pytest.approx(0.95 - 0.0095j)
+
+
+def test_detector_ac_without_pk_fails():
+    with pytest.raises(amp_loop.LoopError, match="header"):
+        amp_loop.read_ac(CASES / "amp_loop_det_ac_no_pk", DET_AC_NAMES)
+
+
+def test_garbled_detector_ac_fails():
+    with pytest.raises(amp_loop.LoopError):
+        amp_loop.read_ac(CASES / "amp_loop_det_ac_garbled", DET_AC_NAMES)
+
+
+def test_missing_detector_ac_fails(tmp_path):
+    with pytest.raises(amp_loop.LoopError, match="wrote no"):
+        amp_loop.read_ac(tmp_path / "amp_loop_det_ac.txt", DET_AC_NAMES)
+
+
+def test_regulator_sweep_short_of_the_grid_fails():
+    case = Synthetic()
+    points = [(current, vdet, frequency[30:], gain[30:]) for current, vdet, frequency, gain in case.regulator()]
+    with pytest.raises(amp_loop.LoopError, match="outside its sweep"):
+        amp_loop.compose(case.grid(), case.levels, case.outputs(), [first_order(-0.42, 3e6)] * 2, points)
+
+
+# Margin with several unity crossings
+
+def two_dips(first, second):
+    """|L| falls through 1 at 100 Hz, rises through it at 1 kHz and falls again at 100 kHz.
+
+    The phase is FIRST at the lowest crossing, SECOND at the highest, and their mean between.
+    """
+    frequency = np.logspace(0, 7, 7001)
+    position = np.log10(frequency)
+    log_m = np.interp(position, [0, 2, 2.5, 3, 4, 5, 7], [2, 0, -0.5, 0, 0.5, 0, -2])
+    phase = np.interp(position, [0, 1.5, 2.5, 3.5, 4.5, 7], [0, first, first, second, second, second])
+    return frequency, 10 ** log_m * np.exp(1j * np.radians(phase))
+
+
+def test_worst_of_several_crossings_in_both_orders():
+    low = amp_loop.phase_margin(*two_dips(-150.0, -110.0), "test")
+    high = amp_loop.phase_margin(*two_dips(-110.0, -150.0), "test")
+    assert low[0] == pytest.approx(30.0, abs=0.01) and low[1] == pytest.approx(100.0, rel=1e-3)
+    assert high[0] == pytest.approx(30.0, abs=0.01) and high[1] == pytest.approx(1e5, rel=1e-3)
+
+
+def test_missing_probe_is_an_ngspice_error():
+    # ngspice's words when the detector no longer has the inner net that the .ac deck probes
+    assert amp_loop.ERROR_LINE.search(" Reference value :  1.00000e+00Error: no such vector xdet.pk")
+    assert not amp_loop.ERROR_LINE.search("No. of Data Rows : 121")
