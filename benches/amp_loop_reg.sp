@@ -21,8 +21,8 @@ rref IREF 0 10Meg
 cref IREF 0 1p
 
 xbias VDD 0 IREF bypass nb vbd bias_ref
-xdet VDD 0 xi vbd nb reg bypass vdet_out vset amp_detector
-xreg VDD 0 vdet vset nb iin reg bypass amp_regulator
+xdet VDD 0 xi vbd nb run bypass vdet_out vset amp_detector
+xreg VDD 0 vdet vset nb iin reg bypass run amp_regulator
 xmir VDD 0 iin iout nb fvf_mirror
 cwvdet vdet 0 10f
 cwvset vset 0 10f
@@ -37,7 +37,7 @@ vxi xi 0 dc {xo_level}
 vxo xo 0 {xo_level}
 vsense iout xo 0
 
-* regulated state of the latch: REG high, bypasses open
+* regulated state of the latch: REG and RUN high, bypasses open
 .nodeset v(reg)={vdd} v(bypass)=0
 
 .control
@@ -52,6 +52,9 @@ let iout = i(vsense)
 wrdata amp_loop_reg_dc.txt iout
 
 * Response at currents over the regulated range
+* The top point stays at 400 uA: every corner regulates below about 320 uA,
+* and above about 420 uA the VSET side of the 120 uA tail carries less than
+* the set comparator's trip, where the latch is no longer the only DC state.
 meas dc shift_1 when iout=30u cross=1
 meas dc shift_2 when iout=40u cross=1
 meas dc shift_3 when iout=60u cross=1
@@ -59,7 +62,7 @@ meas dc shift_4 when iout=90u cross=1
 meas dc shift_5 when iout=135u cross=1
 meas dc shift_6 when iout=200u cross=1
 meas dc shift_7 when iout=300u cross=1
-meas dc shift_8 when iout=450u cross=1
+meas dc shift_8 when iout=400u cross=1
 set shifts = ( $&shift_1 $&shift_2 $&shift_3 $&shift_4 $&shift_5 $&shift_6 $&shift_7 $&shift_8 )
 set point = 0
 foreach shift $shifts
@@ -67,7 +70,7 @@ foreach shift $shifts
   set point = $&point
   alter vshift dc = $shift
   op
-  let regulated = v(reg) gt 0.5*v(vdd) and v(bypass) lt 0.5*v(vdd)
+  let regulated = v(reg) gt 0.5*v(vdd) and v(bypass) lt 0.5*v(vdd) and v(run) gt 0.5*v(vdd)
   if regulated = 0
     echo "error: the latch is not in its regulated state at shift $shift"
     quit 1

@@ -30,9 +30,9 @@ vssb VSSB 0 0
 
 * Macro, as in aarxo.spice, with the set-point step at VDET
 xbias VDD 0 IREF bypass nb vbd bias_ref
-xdet VDD 0 XI vbd nb reg bypass vdet_out vset amp_detector
+xdet VDD 0 XI vbd nb run bypass vdet_out vset amp_detector
 vsetpoint vdet vdet_out pwl(0 0 {tstep} 0 {tstep + 10n} {vstep})
-xreg VDD 0 vdet vset nb iin reg bypass amp_regulator
+xreg VDD 0 vdet vset nb iin reg bypass run amp_regulator
 xmir VDD 0 iin XO nb fvf_mirror
 xcore XI XO 0 xo_core
 xbankxi XI VDD 0 B0 B1 B2 B3 B4 B5 load_bank

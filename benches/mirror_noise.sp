@@ -23,8 +23,8 @@ rref IREF 0 10Meg
 cref IREF 0 1p
 
 xbias VDD 0 IREF bypass nb vbd bias_ref
-xdet VDD 0 xi vbd nb reg bypass vdet_out vset amp_detector
-xreg VDD 0 vdet vset nb iin reg bypass amp_regulator
+xdet VDD 0 xi vbd nb run bypass vdet_out vset amp_detector
+xreg VDD 0 vdet vset nb iin reg bypass run amp_regulator
 xmir VDD 0 iin iout nb fvf_mirror
 
 * Loop opened by a DC level shift, VDET = detector output + shift
@@ -38,7 +38,7 @@ vxo xo 0 {xo_level}
 vsense iout xo 0
 hsense sense 0 vsense 1
 
-* regulated state of the latch: REG high, bypasses open
+* regulated state of the latch: REG and RUN high, bypasses open
 .nodeset v(reg)={vdd} v(bypass)=0
 
 .control
@@ -73,7 +73,7 @@ foreach shift $shifts
   set here = $shift
   alter vshift dc = $here
   op
-  let regulated = v(reg) gt 0.5*v(vdd) and v(bypass) lt 0.5*v(vdd)
+  let regulated = v(reg) gt 0.5*v(vdd) and v(bypass) lt 0.5*v(vdd) and v(run) gt 0.5*v(vdd)
   if regulated = 0
     echo "error: the latch is not in its regulated state at shift $here"
     quit 1
@@ -94,7 +94,7 @@ foreach shift $shifts
     set here = $&moved
     alter vshift dc = $here
     op
-    let regulated = v(reg) gt 0.5*v(vdd) and v(bypass) lt 0.5*v(vdd)
+    let regulated = v(reg) gt 0.5*v(vdd) and v(bypass) lt 0.5*v(vdd) and v(run) gt 0.5*v(vdd)
     if regulated = 0
       echo "error: the latch is not in its regulated state at shift $here"
       quit 1

@@ -24,8 +24,8 @@ rref IREF 0 10Meg
 cref IREF 0 1p
 
 xbias VDD 0 IREF bypass nb vbd bias_ref
-xdet VDD 0 xi vbd nb reg bypass vdet vset amp_detector
-xreg VDD 0 vdet vset nb iin reg bypass amp_regulator
+xdet VDD 0 xi vbd nb run bypass vdet vset amp_detector
+xreg VDD 0 vdet vset nb iin reg bypass run amp_regulator
 xmir VDD 0 iin iout nb fvf_mirror
 
 * Regulator control, VDET = VSET + offset
@@ -72,7 +72,7 @@ foreach point 1 2 3 4
     alter vdd dc = $supply
     op
     let now_ua = 1e6*i(vsense)
-    if v(reg) < 0.5*v(vdd) or v(bypass) > 0.5*v(vdd)
+    if v(reg) < 0.5*v(vdd) or v(bypass) > 0.5*v(vdd) or v(run) < 0.5*v(vdd)
       set latch_ok = 0
     end
     if now_ua < $low

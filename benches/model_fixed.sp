@@ -14,8 +14,8 @@ rref IREF 0 10Meg
 cref IREF 0 1p
 
 xbias VDD 0 IREF bypass nb vbd bias_ref
-xdet VDD 0 XI vbd nb reg bypass vdet vset amp_detector
-xreg VDD 0 vdet vset nb iin reg bypass amp_regulator
+xdet VDD 0 XI vbd nb run bypass vdet vset amp_detector
+xreg VDD 0 vdet vset nb iin reg bypass run amp_regulator
 xmir VDD 0 iin iout nb fvf_mirror
 vsense iout XO 0
 

@@ -48,8 +48,8 @@ vssb VSSB 0 0
 
 * Macro, as the top level wires it
 xbias VDD 0 IREF bypass nb vbd bias_ref
-xdet VDD 0 XI vbd nb reg bypass vdet_out vset amp_detector
-xreg VDD 0 vdet vset nb iin reg bypass amp_regulator
+xdet VDD 0 XI vbd nb run bypass vdet_out vset amp_detector
+xreg VDD 0 vdet vset nb iin reg bypass run amp_regulator
 xmir VDD 0 iin iout nb fvf_mirror
 xcore XI XO 0 xo_core
 xbankxi XI VDD 0 B0 B1 B2 B3 B4 B5 load_bank
@@ -89,7 +89,7 @@ rx xr XI {esr}
 c0 XI XO {c0x}
 iac XO xr dc 0 ac 1
 
-* regulated state of the latch: REG high, bypasses open
+* regulated state of the latch: REG and RUN high, bypasses open
 .nodeset v(reg)={vdd} v(bypass)=0 v(xreg.q)={vdd} v(xreg.qb)=0
 
 .control
@@ -117,7 +117,7 @@ foreach shift $shifts
   set point = $&next
   alter vshift dc = $shift
   op
-  let regulated = v(reg) gt 0.5*v(vdd) and v(bypass) lt 0.5*v(vdd)
+  let regulated = v(reg) gt 0.5*v(vdd) and v(bypass) lt 0.5*v(vdd) and v(run) gt 0.5*v(vdd)
   if regulated = 0
     echo "error: the latch is not in its regulated state at shift $shift"
     quit 1

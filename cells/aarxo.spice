@@ -4,8 +4,8 @@
 
 * Bias and amplitude loop
 xbias VDD VSS IREF bypass nb vbd bias_ref
-xdet VDD VSS XI vbd nb reg bypass vdet vset amp_detector
-xreg VDD VSS vdet vset nb iin reg bypass amp_regulator
+xdet VDD VSS XI vbd nb run bypass vdet vset amp_detector
+xreg VDD VSS vdet vset nb iin reg bypass run amp_regulator
 xmir VDD VSS iin XO nb fvf_mirror
 
 * Core and pin loads, equal on both pins

@@ -1,6 +1,6 @@
 * Amplitude regulator: NMOS pair steering the mirror input, and the regulated latch
 
-.subckt amp_regulator VDD VSS VDET VSET NB IIN REG BYPASS
+.subckt amp_regulator VDD VSS VDET VSET NB IIN REG BYPASS RUN
 
 * Pair
 * VDET falls as the swing grows. Its side feeds IIN, so a large swing moves
@@ -38,8 +38,11 @@ xcq cg pcb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 p
 * corner regulates at. The VSET side carries 53 uA or more at the top of
 * the regulated range, above the set comparator's trip.
 xta sa NB VSS VSS sky130_fd_pr__nfet_01v8 w=192 l=16 nf=8 ad=27.84 as=34.8 pd=194.3 ps=242.9
-* floor, 5 uA into IIN at any swing
-xfl IIN NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* floor, 5 uA into IIN at any swing, through the IIN side's cascode
+* With its drain on IIN itself, which follows VDD, the floor's own output
+* conductance moved the core current by 0.5% over the supply range at
+* 40 uA (ff_cold); through xka, 0.07%.
+xfl ca NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Regulated detector
 * A 1/36 copy of the VSET side's current against 2.5 uA trips once that side
@@ -64,7 +67,7 @@ xip1 q qb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.
 xin2 qb q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xip2 qb q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcb VDD qb sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcr q VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcl q VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * Outputs
 * REG follows the latch at once. BYPASS falls about 4 us later: REG ends
@@ -75,11 +78,27 @@ xcr q VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * at about 0.25 uA, a copy of IREF, through 1 pF, and resets at once.
 xron REG qb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrop REG qb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* RUN, REG while the swing lasts
+* set falls within a few us of a crystal stop, once the VSET side carries
+* less than the comparator's trip, and RUN then closes the detector's
+* bypasses again through their delay line. With them left open, VSET kept
+* half of the lost swing in its 1.2 ms filter: after a 0.3 ms stop the swing
+* came back 6% low at tt and was still 6% low 0.2 ms later; with RUN, 0.2%.
+* The detector then comes back as at power-up, while the latch keeps REG,
+* so the power-on sequence is not repeated. set's input devices are long,
+* since set passes slowly through the threshold.
+xun1 runb REG un1 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xun2 un1 set VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xup1 runb REG VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xup2 runb set VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xuin RUN runb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xuip RUN runb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xqn qd q qs VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xqs qs NB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * LVT for the same reason as xhr below
 xqp qd q VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcq qd VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcqd qd VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * long devices keep the crowbar current small while qd falls slowly
 xdbn qdb qd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xdbp qdb qd VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -21,8 +21,8 @@ rref IREF 0 10Meg
 cref IREF 0 1p
 
 xbias VDD 0 IREF bypass nb vbd bias_ref
-xdet VDD 0 xi vbd nb reg bypass vdet_out vset amp_detector
-xreg VDD 0 vdet vset nb iin reg bypass amp_regulator
+xdet VDD 0 xi vbd nb run bypass vdet_out vset amp_detector
+xreg VDD 0 vdet vset nb iin reg bypass run amp_regulator
 xmir VDD 0 iin iout nb fvf_mirror
 cwvdet vdet 0 10f
 cwvset vset 0 10f
@@ -42,7 +42,7 @@ vxo xo 0 {xo_level}
 vsense iout xo 0
 hsense sense 0 vsense 1
 
-* regulated state of the latch: REG high, bypasses open
+* regulated state of the latch: REG and RUN high, bypasses open
 .nodeset v(reg)={vdd} v(bypass)=0 v(xreg.q)={vdd} v(xreg.qb)=0
 
 .control
@@ -58,7 +58,7 @@ foreach mode 0 1
   meas dc shift_210 when iout_ua=210 cross=1
   alter vshift dc = $&shift_210
   op
-  let regulated = v(reg) gt 0.5*v(vdd) and v(bypass) lt 0.5*v(vdd)
+  let regulated = v(reg) gt 0.5*v(vdd) and v(bypass) lt 0.5*v(vdd) and v(run) gt 0.5*v(vdd)
   if regulated = 0
     echo "error: the latch is not in its regulated state"
     quit 1

@@ -59,7 +59,7 @@ The runs are:
    bench fails.
 4. **Regulator and mirror** (`amp_loop_reg.sp`). Bias, detector (for VSET), regulator and mirror with the
    loop opened by a noiseless DC source at VDET, which also carries the AC input. A DC sweep gives the
-   core current against VDET, and `.ac` at eight currents from 30 to 450 uA gives g_reg(f) from 1 Hz to
+   core current against VDET, and `.ac` at eight currents from 30 to 400 uA gives g_reg(f) from 1 Hz to
    100 MHz. At tt it stays within 1% of its 1 Hz value up to 10 kHz, and the bench uses no value outside
    the sweep.
 5. **XI's DC level** (`amp_loop_rn.sp` again). At each ESR's operating point one run steps the core
