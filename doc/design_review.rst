@@ -1,8 +1,9 @@
 Design review findings
 ======================
 
-The plan was reviewed three times. The first review gave R1 to R14, the second
-S1 to S4, and the review of the first cut R15 to R20. Each finding keeps its
+The plan was reviewed three times, and the landed circuit once more. The first
+review gave R1 to R14, the second S1 to S4, the review of the first cut R15 to
+R20, and the review of the corners and the drawn core R21 to R27. Each finding keeps its
 identifier, and the test or run that covers it is a row or bench of
 ``signoff/aarxo.toml`` unless it says otherwise. Statuses are those of the
 whole sign-off run that the README's results table names, with the core and
@@ -230,3 +231,73 @@ the mirror extracted from their layouts.
        point at both ESRs, and report the worst.
      - ``mirror_noise``, ``mirror_supply``, ``bank``
      - fixed
+   * - R21
+     - critical
+     - On a 10 ms supply ramp at ff_hot with no crystal, the supply detector
+       releases the hold at 0.81 V before the ramp detector asserts, and a
+       set comparator 26 mV strong (2.5 sigma) sets REG with no swing.
+     - Arm the latch only once the supply has stopped rising, for any ramp
+       from 10 us to 10 ms; a floor for the ramp sense; a set comparator whose
+       3-sigma mismatch moves its trip by under a tenth of its margin.
+     - ``power_up`` with a 10 ms ramp and mismatch samples on the set
+       comparator
+     - open, listed
+   * - R22
+     - critical
+     - ``power_up`` judges REG 10 us after each ramp, while the latch is
+       still held for slow ramps, so the row cannot fail there.
+     - Judge REG only once the latch has been armed for 20 us after each
+       ramp, and print when it was armed.
+     - ``power_up_reg``
+     - open, listed
+   * - R23
+     - critical
+     - ``mirror_noise`` at the fs crossing reads 68.2 pA/rtHz at 340 uA, and
+       the crossings run neither ``mirror_noise`` nor ``osc``.
+     - Run both in the crossings at each crossing's own regulated point;
+       quiet the booster where it leads.
+     - ``make crossings``, ``doc/crossings.md``
+     - open, listed
+   * - R24
+     - major
+     - ``supply_current`` is judged at code 32 only. The trim selects code 46
+       at tt for a crystal 25 ppm fast, where the osc bench drew 938 uA
+       against 900.
+     - A project row at code 46. The regulator's tail goes from 180 to
+       120 uA, since its VSET side returned most of it to VDD in regulation,
+       and the positive-peak follower from 120 to 60 uA. The datasheet gives
+       the supply current block by block (``make supply-split``).
+     - ``supply_current`` and ``supply_current_top_code`` on osc at tt
+     - fixed: see the README's results
+   * - R25
+     - major
+     - REG never clears, so after a crystal stop the detector restarts with
+       its bypasses open, and the unequal paths of XI's DC level into the
+       pair dip the amplitude for about a millisecond.
+     - The replica's gate takes dg's mean, so that XI's DC level reaches VDET,
+       pk and the replica alike. RUN, REG while the set comparator sees the
+       swing, closes the detector's bypasses again while the swing is lost,
+       so that VSET does not keep half of the lost swing in its filter.
+     - ``make restart`` at tt and ss_cold (``doc/restart.md``, outside CI);
+       ``settled_vset``
+     - fixed: see ``doc/restart.md`` and the README's results
+   * - R26
+     - critical
+     - ``model_agreement`` compares the model with a reference that shares
+       its frequency solver and its small-signal linearisation, away from
+       the oscillator's steady state.
+     - A transistor reference found in ngspice from the whole macro with the
+       real crystal at the steady-state condition, and the model's equations
+       carrying the same condition; one large-signal check per corner.
+     - ``model_agreement``; a large-signal check in ``doc/model.md``
+     - open, listed
+   * - R27
+     - major
+     - The whole ``.ci/run`` takes 33 to 64 minutes against the 30-minute
+       aim, and some operating points converge only through ngspice's
+       transient fallback.
+     - Cut the CPU time of the longest benches without dropping a row, a
+       corner or a sample; give the operating points what they need to
+       converge; refresh this table from a whole green run.
+     - the whole run's time printed by ``.ci/run``
+     - open, listed

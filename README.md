@@ -38,7 +38,7 @@ OpenROAD flow on sky130hd by `benches/trim_flow.py`. The datasheet is
 | `fvf_mirror` | `cells/fvf_mirror.spice`, `layout/fvf_mirror.tcl` | PMOS FVF mirror 1:5, super-transistor input loop, super-cascode output whose booster holds the output device's VSD at the input's; drawn common-centroid |
 | `xo_core` | `cells/xo_core.spice`, `layout/xo_core.tcl` | NMOS common-source core, W=240 L=0.25, and its 50 kOhm bias resistor; drawn |
 | `amp_detector` | `cells/amp_detector.spice` | 30 pF coupling, negative-peak follower into VDET, positive peak AC-coupled into VSET, and the replica that sets VSET's DC level |
-| `amp_regulator` | `cells/amp_regulator.spice` | cascoded NMOS pair steering a 180 uA tail into IIN, 5 uA floor, power-on reset and the REG latch |
+| `amp_regulator` | `cells/amp_regulator.spice` | cascoded NMOS pair steering a 120 uA tail into IIN, 5 uA floor, power-on reset, the REG latch and RUN, which holds the detector in its start-up state while the swing is lost |
 | `load_bank` | `cells/load_bank.spice` | binary MIM bank, separate unit instances, off plates held at VDD/2 |
 | `pin_load` | `cells/pin_load.spice` | fixed MIM load of a pin |
 | `squarer` | `cells/squarer.spice` | 0.2 pF coupling, self-biased inverter, Schmitt trigger, clkbuf_4 |

@@ -151,35 +151,37 @@ current.
 | Block | Code 32 | Code 46 | Unit |
 |---|---|---|---|
 | bias_ref | 29.7 | 29.7 | uA |
-| amp_detector | 275.2 | 275.6 | uA |
-| amp_regulator | 179.6 | 168.7 | uA |
-| fvf_mirror, core current included | 375.9 | 440.2 | uA |
+| amp_detector | 209.3 | 209.3 | uA |
+| amp_regulator | 115.0 | 104.6 | uA |
+| fvf_mirror, core current included | 365.3 | 427.7 | uA |
 | squarer with its clock buffer | 10.9 | 11.2 | uA |
 | Bank plates' pull-ups, both pins | 2.6 | 3.2 | uA |
 | IREF pin | 9.9 | 9.9 | uA |
-| Sum | 883.7 | 938.5 | uA |
-| osc bench, `idd_ua` | 883.9 | 938.3 | uA |
+| Sum | 742.6 | 795.6 | uA |
+| osc bench, `idd_ua` | 742.6 | 795.6 | uA |
 
 The fvf_mirror row holds the mirror's input current, which the regulator's
 pair steers out of IIN, its own bias and its output, which is the core's
 current. The regulator's row is the other side of the pair and its bias. At
-code 46 the pair moves about 11 uA of its tail to IIN, so the regulator's row
-falls by that much and the mirror's rises by about six times as much. The IREF
-row is the current into the pin, the 10 uA source less the 0.08 uA that its
-10 MOhm source resistance takes, while `idd_ua` adds a flat 10 uA. The sum and
-`idd_ua` agree within 0.2 uA. At code 46 the osc bench reads 938.3 uA, above
-the 900 uA of the `supply_current_top_code` row.
+code 46 the pair moves about 10 uA of its 120 uA tail to IIN, so the
+regulator's row falls by that much and the mirror's rises by about six times
+as much. The IREF row is the current into the pin, the 10 uA source less the
+0.08 uA that its 10 MOhm source resistance takes, while `idd_ua` adds a flat
+10 uA. Both codes stay under the 900 uA of the `supply_current` and
+`supply_current_top_code` rows, by 157 and 104 uA.
 
-`make supply-split` made these figures at commit d29f031 on the extracted view.
-`doc/supply_split.py` reads `benches/osc.sp` and `cells/aarxo.spice` when the
+`make supply-split` made these figures at commit 309b569 on the extracted view;
+the cells and benches of the osc run have not changed since. `doc/supply_split.py` reads
+`benches/osc.sp` and `cells/aarxo.spice` when the
 target runs, and writes the osc bench's circuit with a copy of the macro in
 which a 0 V source sits between VDD and every instance on it, and between IREF
 and the bias block. The osc bench itself runs beside it at the same conditions
 for `idd_ua`. The script fails if the blocks miss the current of their own
 run's VDD source by more than 0.01 uA, which would mean that something on VDD
-is not sensed, or if their sum misses `idd_ua` by more than 5 uA. The table
-shows the circuit as it was at that commit and will be redone on the final
-circuit. Only tt was run.
+is not sensed, or if their sum misses `idd_ua` by more than 5 uA. Only tt was
+run. Before the regulator's tail and the positive-peak follower were cut, the
+same target gave 883.7 uA at code 32 and 938.5 uA at code 46, with the
+detector at 275 uA and the regulator at 180 uA.
 
 ## Trim logic
 

@@ -511,6 +511,74 @@ left the detector ramping, where a transient of the same step (10 ns, outside
 CI) released the reset within 20 us at tt, ff_cold and ff_hot. The parking
 was taken out again, and the bank bench stays slow at tt.
 
+## Amplitude loop after the third review (R24, R25)
+
+**Supply current at code 46** (R24). The trim selects code 46 at tt for a
+crystal 25 ppm fast, and there the osc bench drew 938 uA against 900
+(884 uA at code 32). `make supply-split` gave the share of each block at
+code 32: detector 275 uA, regulator 180, mirror with the core 376, bias 30,
+squarer 11, bank pull-ups 3 and the IREF pin 10. Of the regulator's 180 uA,
+the VSET side of the pair returned 120 to 175 uA to VDD in regulation,
+and the detector's positive-peak follower sank 120 uA. Both were cut.
+
+1. The regulator's tail was first switched from 180 to 90 uA when the latch
+   set, with the whole tail kept for start-up. The VSET side then carried
+   less than the set comparator's trip at the top of the regulated range,
+   so the latch had a second DC state there, and `mirror_noise` found it:
+   its operating points fell to the transient fallback (36 against one at
+   tt). With the switch on BYPASS instead and a 120 uA tail after it, the
+   tail device's gate charge landed on NB as NB's filter was released
+   (17 mV off the diode at the end of the window at tt), and a gate node of
+   its own cured that; a 60 uA boost into IIN until BYPASS, in place of the
+   switched tail, still made source stepping fail at most noise points.
+   Not kept.
+2. Kept: a fixed tail of 120 uA. The start-up current falls from 925 to
+   625 uA of core current, so `negative_resistance` reads 496 Ohm at ff_hot
+   (586 before) and `startup` 352 cycles at ss_hot (380 before). In
+   regulation the pair passes VDET to the core at about 4.5 mS at 340 uA
+   instead of 6 mS, and the positive-peak follower runs at 60 uA. The
+   regulated point moved about 20 mV on the pair, so the set-point resistor
+   went from 5.3 to 6.3 kOhm.
+
+The osc bench at tt then read 742 uA at code 32 and 795 uA at code 46
+(`signoff sim`, outside CI), and `mirror_noise` 41.1 to 47.0 pA/rtHz over
+the five corners (43.5 to 49.6 before).
+
+**Mirror supply at 40 uA** (`mirror_supply`, ff_cold). After the tail
+change the row read 0.511% at 40 uA, with 0.49% before it. At that point
+IIN carries 8 uA, and 5 of them come from the floor sink, whose drain sat
+on IIN and so followed VDD: its own output conductance moved the floor by
+0.8% and IIN by 0.6% over the supply range, the pair's share by 0.3%. The floor now
+feeds IIN through the IIN side's cascode, and the five corners read
+0.05 to 0.27%.
+
+**VSET after the release** (R17, `settled_vset`, attempt 7). The replica's
+gate now takes dg's mean, through two sections of 100 kOhm and 1 pF, instead
+of VBD. Every path from XI into the pair then passes dg's bias network, so
+a step of XI's DC level moves VDET, pk and the replica together, and VSET,
+which is the replica below its filter's corner and pk above it, moves with
+them. At tt the release still left 2.7 mV: the filter lags dg by about
+0.5 us (1.7 us with 5 pF sections, 4 mV), and the swing grew by 0.7% when
+the bypass's load left XI, half of which VSET keeps against the replica
+for its 1.2 ms. The bypass resistor went from 22 to 47 kOhm, which the
+replica's tracking now allows (at 220 kOhm in attempt 3 dg's offset from
+VBD had moved the set point). The osc bench then read 0.06 to 1.2 mV over
+the five corners and both ESRs.
+
+**Amplitude after a crystal stop** (R25). A 20 us stop in a short run of
+the restart bench at tt showed VSET 183 mV below the replica while the
+swing was gone: VSET follows pk above its filter's corner, and pk loses
+half the swing. Over a long stop VSET relaxes towards the replica, so when
+the swing returns VSET stands above its old level by what it relaxed, and
+the loop regulates lower until the filter recovers. After a 0.3 ms stop the
+swing came back 6% low and was still 6% low 0.2 ms later. The regulator's
+new output RUN is REG while the set comparator sees the VSET side carry the
+swing, and the detector takes RUN in place of REG, so a lost swing closes
+its bypasses again within about 20 us and the detector restarts as at
+power-up, while the latch keeps REG. The same 0.3 ms stop then ended 0.2%
+from the old swing, with the lowest cycle after the return 2% low
+(`make restart` runs and figures in `doc/restart.md`).
+
 ## Layout
 
 **MIM size clamped.** Magic's MIM generator caps a side at 30 um, so xc9 came
