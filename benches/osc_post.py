@@ -20,31 +20,36 @@ class WaveError(Exception):
     pass
 
 
-def read_wave(path):
+def read_columns(path, header):
+    """Columns of a wrdata file whose header is HEADER, time first and rising."""
     if not path.is_file():
         raise WaveError(f"{path} is missing")
     with path.open() as handle:
-        header = handle.readline().split()
-        if [word.lower() for word in header] != HEADER:
-            raise WaveError(f"{path.name}: header is {' '.join(header)!r}, "
-                            f"expected {' '.join(HEADER)!r}")
+        found = handle.readline().split()
+        if [word.lower() for word in found] != header:
+            raise WaveError(f"{path.name}: header is {' '.join(found)!r}, "
+                            f"expected {' '.join(header)!r}")
         try:
             data = np.loadtxt(handle, ndmin=2)
         except ValueError as error:
             raise WaveError(f"{path.name}: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != 3:
-        raise WaveError(f"{path.name}: expected three columns of data, got shape {data.shape}")
+    if data.shape[0] < 2 or data.shape[1] != len(header):
+        raise WaveError(f"{path.name}: expected {len(header)} columns of data, got shape {data.shape}")
     if not np.all(np.isfinite(data)):
         raise WaveError(f"{path.name}: holds NaN or infinite values")
 
-    time, xi, clk = data.T
-    step = np.diff(time)
+    step = np.diff(data[:, 0])
     if np.any(step < 0):
         raise WaveError(f"{path.name}: time runs backwards")
 
     # a repeated time point would stall the interpolation, so we keep the later sample
     keep = np.append(step > 0, True)
-    return time[keep], xi[keep], clk[keep]
+    return data[keep].T
+
+
+def read_wave(path):
+    time, xi, clk = read_columns(path, HEADER)
+    return time, xi, clk
 
 
 def crossings(time, value, level, rising):

@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from osc_post import WaveError, crossings, xi_cycles
+from osc_post import WaveError, crossings, read_columns, xi_cycles
 
 WAVE_FILE = "restart_wave.txt"
 TIMES_FILE = "restart_times.txt"
@@ -51,29 +51,7 @@ def read_times(path):
 
 
 def read_wave(path):
-    if not path.is_file():
-        raise WaveError(f"{path} is missing")
-    with path.open() as handle:
-        header = handle.readline().split()
-        if [word.lower() for word in header] != HEADER:
-            raise WaveError(f"{path.name}: header is {' '.join(header)!r}, "
-                            f"expected {' '.join(HEADER)!r}")
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise WaveError(f"{path.name}: {error}") from None
-    if data.shape[0] < 2 or data.shape[1] != len(HEADER):
-        raise WaveError(f"{path.name}: expected {len(HEADER)} columns of data, got shape {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise WaveError(f"{path.name}: holds NaN or infinite values")
-
-    step = np.diff(data[:, 0])
-    if np.any(step < 0):
-        raise WaveError(f"{path.name}: time runs backwards")
-
-    # a repeated time point would stall the interpolation, so we keep the later sample
-    keep = np.append(step > 0, True)
-    return dict(zip(["time", "xi", "vdet", "vset", "reg", "track", "vsr"], data[keep].T))
+    return dict(zip(["time", "xi", "vdet", "vset", "reg", "track", "vsr"], read_columns(path, HEADER)))
 
 
 def window_mean(time, value, start, end):
