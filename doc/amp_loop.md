@@ -129,8 +129,9 @@ more than the slow paths did:
 
 ## Results
 
-`signoff sim signoff/aarxo.toml amp_loop --corner C` at each corner below, on the code of this change
-(schematic, with the core and mirror extracted), 5.7 to 6.5 CPU-minutes each. The margins are the
+`signoff sim signoff/aarxo.toml amp_loop --corner C` at each corner below, on commit 3f14bab, the
+bench as it is now on the circuit before the regulator's tail went to 120 uA and the replica's gate to
+dg's mean (schematic, with the core and mirror extracted), 5.7 to 6.5 CPU-minutes each. The margins are the
 worse of the detector's two step directions, and the crossovers are at ESR 80 Ohm.
 
 | Corner | A0, ESR 20 / 80 (Vpp) | I0, ESR 20 / 80 (uA) | Real envelope pole, ESR 20 / 80 (Hz) | Scaled margin, ESR 20 / 80 (deg) | Real margin, ESR 20 / 80 (deg) | Crossover, scaled / real (kHz) | Before |
