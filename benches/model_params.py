@@ -50,8 +50,11 @@ CLK_MIN_VPP = 0.08
 BIT_COUNT = 6
 NODE_LINE = re.compile(r"^\s*([A-Za-z0-9_.:\[\]<>-]+)\s*=\s*(\S+)\s*$")
 # Regulated state of the latch, held by sources on its output inverters as in the detector run. At
-# ff_hot the operating point finds the latch in its start-up state (design review R16).
-REGULATED = ["vreg reg 0 {vdd}", "vbyp bypass 0 0"]
+# ff_hot the operating point finds the latch in its start-up state (design review R16). RUN is held
+# too: above about 0.85 V of held detector level at ff_hot the VSET side carries less than the set
+# comparator's trip, RUN fell, the detector's bypasses closed, and the map dipped from 535 to 373 uA
+# before it rose again, which is the restart's path and not the regulated map.
+REGULATED = ["vreg reg 0 {vdd}", "vbyp bypass 0 0", "vrun run 0 {vdd}"]
 
 
 # Network

@@ -618,6 +618,16 @@ sweep's. A point that misses is now moved once along its local slope before
 it is judged, and the five corners then read 43.5 to 49.6 pA/rtHz with every
 point within 0.1% of its current (`signoff sim`, outside CI).
 
+**Model map through the restart path.** Once RUN followed the set comparator,
+the clean-clone CI run of 00502e5 lost `model_agreement` and `trim_error` at
+ff_hot: the model's regulator map fell from 535 to 373 uA between held
+detector levels of 0.85 and 0.95 V, and `model_params.py` rejects a map that
+does not rise. There the VSET side carries less than the comparator's trip,
+so RUN fell and the detector's bypasses closed, which moved VSET by 0.19 V.
+That is the restart path, not the regulated map. The map now holds RUN high
+beside REG and BYPASS, and `signoff sim` of `model` and `trim` at ff_hot then
+gave 0.059 and 0.75 ppm.
+
 ## Bank step (R1)
 
 The step row asks for at most 0.12 pF of effective load per code, while the
