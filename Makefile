@@ -69,7 +69,7 @@ signoff: kit simulator numpy layout logic-tools
 
 # Each block's bench at the crossings outside the sign-off corners, not run by CI
 CROSSING_CORNERS := ss_cold_hv,ff_hot_lv,sf_cold,sf_hot,fs_cold,fs_hot,ff_rc_high,ss_rc_low
-CROSSING_BENCHES := rneg mirror_loops mirror_supply power_up amp_loop bank squarer
+CROSSING_BENCHES := osc rneg mirror_noise mirror_loops mirror_supply power_up amp_loop bank squarer
 
 crossings: kit simulator numpy layout
 	mkdir -p build

@@ -96,6 +96,11 @@ meas tran idd avg vdd#branch from=23u to=25u
 let idd_ua = -idd*1e6 + 10
 echo "idd_ua = $&idd_ua"
 
+* Pair input at the regulated point, which marks this corner's own core
+* current in mirror_noise's sweep at the same corner (make crossings)
+let pair_mv = 1000*(vdet_regulated - vset_regulated)
+echo "pair_mv = $&pair_mv"
+
 * Settled bias: VSET against the replica's output, NB against the IREF diode
 meas tran vsr_end avg v(xdut.xdet.vsr) from=23u to=25u
 meas tran nb_end avg v(xdut.nb) from=23u to=25u
