@@ -45,15 +45,24 @@ xta sa NB VSS VSS sky130_fd_pr__nfet_01v8 w=192 l=16 nf=8 ad=27.84 as=34.8 pd=19
 xfl ca NB VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * Regulated detector
-* A 1/36 copy of the VSET side's current against 2.5 uA trips once that side
-* carries 90 uA. In regulation it carries 53 to 117 of the 120 uA of tail. With no swing and a supply near 1 V it carries up to a fifth at
-* ff_hot, and a trip at 50 uA set REG there on slow ramps.
-* The sense diode is wide so that its VSG stays near 0.7 V at ss_cold and
-* the VSET side keeps 0.2 V of VDS at 1.62 V; at W=20 it fell into triode
-* and the regulated current moved 4.5% over the supply range.
-xps sense sense VDD VDD sky130_fd_pr__pfet_01v8_lvt w=80 l=0.5 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
-xpc set sense VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2.2 l=0.5 ad=0.638 as=0.638 pd=5.78 ps=5.78
-xcs set NB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* A copy of the VSET side's current against a sink on NB. In a DC sweep of
+* VSET at the five corners it trips once that side carries 26 to 35 uA, 20
+* to 26% of the tail (128 to 140 uA there). With no swing and the supply up
+* the side carries at most 6.5 uA (ff_hot), and in regulation at least
+* 53 uA at 400 uA of core current, the top of the range the loop is
+* analysed over (ff_hot), so the trip sits near the middle.
+* Sized for its own mismatch: by the kit's Pelgrom terms xps, xpc and xcs
+* have 0.86, 0.79 and 0.77 mV of sigma, which move the trip by 0.42 to
+* 0.72 uA at one sigma. Three sigma is at most 8.4% of the margin to the
+* nearer of the two currents (ff_cold, regulated side), and 5.9% on the
+* no-swing side at ff_hot, where that margin is least.
+* The sense diode keeps its W/L of 160, so its VSG stays near 0.7 V at
+* ss_cold and the VSET side's cascode keeps 0.37 V at the trip at 1.62 V;
+* at W=20 it fell into triode and the regulated current moved 4.5% over the
+* supply range. xpc's length keeps its area up at a ratio of about 15.
+xps sense sense VDD VDD sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=16 ad=23.2 as=26.1 pd=164.6 ps=185.2
+xpc set sense VDD VDD sky130_fd_pr__pfet_01v8_lvt w=48 l=4 ad=13.92 as=13.92 pd=96.58 ps=96.58
+xcs set NB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=9.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcset set VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
 * Latch, q low at power-up
@@ -144,30 +153,33 @@ xap arm hold VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1
 
 * Supply ramp detector
 * Holds hold at VDD while the supply still rises, until the latch first sets.
-* xrs carries the current of the 5 pF on rs, C dVDD/dt, and a quarter of it
-* charges a log-domain filter (xrf, 10 pF) whose diode current falls back only
-* slowly once the ramp ends. ramp stays high while the whole sense current
-* exceeds the filter's. After the ramp both decay as C nVt/t, the sense twice
-* as fast, so the release follows the end of the ramp by a share of its
-* length: 0.4 to 1.6 us after a 1 us ramp, 42 to 53 us after 1 ms. A fixed
-* threshold current would let go about 40 us late after every ramp, fast
-* ones included, since the sense node must still move by nVt.
+* xrs carries the current of the 5 pF on rs, C dVDD/dt, from 1 nA on a 10 ms
+* ramp to 10 uA on a 1 us ramp. ramp stays high while that whole current
+* exceeds the filter's (xrf, 10 pF), which holds about a quarter of it during
+* the ramp. After the ramp both decay as C nVt/t, the sense from its 5 pF and
+* the filter from its 10 pF, so the sense falls below the filter and the
+* release follows the end of the ramp by a share of its length. ramp fell
+* 0.2 to 1.8 us after a 1 us ramp, 11 to 16 us after 100 us and 0.37 to
+* 0.81 ms after 10 ms at the five corners, and it was high from the start
+* of every ramp, before the supply detector tripped.
 xrs rs rs VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xcrs rs VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xrc1 rf rs VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xrc2 ramp rs VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xrf rf rf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xro ramp rf VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The filter capacitor returns to rr, a diode fed from VDD that comes up at
-* a few tenths of a volt and drags rf up with it. Charged from zero by a few
-* nA, rf was still far below its level at the end of slow ramps. Returned
-* to NB, it drew the filter's decay current through NB's 2.4 MOhm after the
-* release and left NB 8.6 mV off the diode at tt.
-xrr1 VDD rr1 VSS sky130_fd_pr__res_high_po w=0.35 l=250
-xrr2 rr1 rr VSS sky130_fd_pr__res_high_po w=0.35 l=250
-xrd rr rr VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xcrf1 rf rr sky130_fd_pr__cap_mim_m3_1 w=50 l=50
-xcrf2 rf rr sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcrf1 rf VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+xcrf2 rf VSS sky130_fd_pr__cap_mim_m3_1 w=50 l=50
+* filter charge, a log-domain peak follower
+* xrc3 feeds a quarter of the sense current into a copy of xrf (xq2) under
+* a copy of the follower (xq1), so xq3 pulls rf up to xq2's level within a
+* few nVt and lets it fall only through xrf. Returned to a diode on VDD
+* instead, the capacitor dragged rf up by C dV/dt, 0.3 to 0.5 nA against
+* 0.3 nA of signal on a 10 ms ramp, and at the hot corners ramp asserted
+* only near 1 V, after the supply detector had tripped at 0.81 V.
+xrc3 top rs VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xq1 top top mid VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xq2 mid mid VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xq3 VDD top rf VSS sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * off device, twice xrc2's leakage, so that ramp rests low with no ramp
 xrl rf VDD VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=1 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xrq ramp q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
