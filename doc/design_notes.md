@@ -641,3 +641,179 @@ regulated VDET, code 63 at ff_hot fell just under 13 pF, and 11.8 um
 restored it. Attempt 3 keeps the span at every corner, which matters
 more, since a crystal that the span misses cannot be trimmed at all. The
 step row stays open.
+
+## Power-on reset on slow ramps (R21, R22)
+
+The reset now arms the latch only once the supply has stopped rising, for
+ramps from 1 us to 10 ms at the five corners. The supply detector and the
+ramp detector both keep hold at VDD, and once the later of the two lets go
+hold falls through its 1 pF and arms the latch. The ramp detector compares the current
+of a 5 pF capacitor on the supply (1 nA on a 10 ms ramp) with a log-domain
+memory of it, so it lets go a share of the ramp's length after the end. The
+set comparator trips near the middle between the VSET side's current with
+no swing and its least current in regulation, and its own mismatch moves
+the trip by a few percent of that margin. Every figure below was taken on
+the circuit of commit c7c7931, schematic blocks with the drawn core and
+mirror as in `signoff/aarxo.toml`.
+
+**Latch armed mid-ramp on a 10 ms ramp** (R21). A 10 ms ramp at ff_hot with
+no crystal (a copy of the `power_up` deck outside CI, 1 us steps, the
+previous circuit) tripped the supply detector at 4.09 ms with VDD at
+0.81 V, and hold fell within 0.1 ms, while ramp rose only at 5.26 ms
+(1.04 V). At ss_hot the two were 0.80 V and 1.0 V. At tt and the cold
+corners ramp rose first. The cause was the filter capacitor's return: the
+diode rr, fed from VDD, still rose by about 45 mV/ms near 0.8 V, and
+through the 10 pF that dragged 0.45 nA into the filter diode, against
+0.31 nA from its copy of the 0.76 nA sense current. The filter then carried
+more than the sense, and ramp stayed low. The drag scales with the ramp
+rate as the signal does, so the margin was thin on every ramp and lost to
+the copies' DIBL at 1 nA.
+
+| Attempt | Change | Result (copy of `power_up`, ff_hot and ss_hot, 1 us to 10 ms ramps) |
+|---|---|---|
+| 1 | sense capacitor 10 pF, filter 5 pF, so the signal outweighs the drag | ramp high from 0.5 V on the 10 ms ramp, but the sense then decayed more slowly than the filter, and after the 100 us and 1 ms ramps ramp never fell within the run; dropped |
+| 2 | filter copy a sixteenth of the sense instead of a quarter | the drag dominated the filter further: on the 10 ms ramp ramp rose at 1.26 V (ff_hot) and 1.13 V (ss_hot); dropped |
+| 3 | filter capacitor to VSS, charged by a log-domain peak follower (xrc3 into copies of xrf and of the follower, xq3 on rf); rr removed | kept: ramp high from the start of every ramp at the five corners, before the supply detector trips, and low 0.2 to 1.8 us after a 1 us ramp, 11 to 16 us after 100 us and 0.37 to 0.81 ms after 10 ms |
+
+The follower pulls rf up to the level of a copy of xrf that carries a
+quarter of the sense current, and lets it fall only through xrf, so the
+filter needs no charge from its own nanoamperes and no node that moves with
+VDD. After the ramp the sense decays from 5 pF and the filter from 10 pF, so
+the release follows the end of the ramp as before. The off device xrl still
+sets the rest state.
+
+**Set comparator sized against its mismatch** (R21). A DC deck of the
+regulator alone, with `bias_ref` (BYPASS high), the mirror (XO at 0.9 V),
+VDET at 0.95 V and VSET swept from 0.8 to 1.3 V in 0.5 mV steps, gives the
+trip as the VSET side's current where set crosses half the supply. The
+sensitivity to each device's threshold comes from the trip with 5 mV in
+series with that device's gate, and sigma from the kit's Pelgrom terms
+(10.89 mV um for the LVT PMOS, 3.356 mV um for the NMOS). The deck is not
+in the repository. On the previous sizes (xpc W=2.2 L=0.5) the trip was
+33.7 to 48.6 uA (41.0 uA at tt, 31% of the 134 uA that the tail carries
+there), with a sigma of 6.3 uA at tt and 7.7 uA at ss_cold, nearly all of it
+from xpc's 10.4 mV. The tail is 128 to 140 uA at the trip at the five
+corners, not the 120 uA that its comment gives.
+
+The margins are taken against two currents. With no swing and the supply
+up, the VSET side carries 0.96 (ss_cold) to 6.53 uA (ff_hot), from the
+10 us to 10 ms ramps of the `power_up` copy. In regulation it carries at
+least 53.3 uA at 400 uA of core current, the top of the range that
+`amp_loop` covers (ff_hot, the DC deck; 58 to 66 uA at the other corners),
+which confirms the 53 uA in the tail's comment. The osc bench regulates
+well inside that: a copy of the deck with an ammeter on xps read 72 uA at
+ss_hot (67 uA at the lowest point of the ripple) and 81 to 104 uA at the
+other corners, ESR 80 Ohm, on the previous circuit, whose pair is the same.
+
+| Attempt | xps, xpc, xcs (W/L in um) | Trip | One sigma | Least margin over three sigma |
+|---|---|---|---|---|
+| 1 | 160/1 nf=16, 36/3, 2/8 | 31.5 to 42.7 uA | 0.57 to 0.97 uA | 6.3 at ff_cold (regulated side 18.3 uA); dropped |
+| 2 | 160/1 nf=16, 48/4, 2/8 | 31.4 to 42.0 uA | 0.49 to 0.83 uA | 7.6 at ff_cold; dropped |
+| 3 | 160/1 nf=16, 48/4, 2/9.5 | 26.3 to 35.3 uA | 0.42 to 0.72 uA | 12.0 at ff_cold; kept |
+
+The kept sizes, corner by corner:
+
+| Corner | Trip | Share of tail | One sigma | No-swing current | Regulated, 400 uA core | Margin | Three sigma over margin |
+|---|---|---|---|---|---|---|---|
+| tt | 30.4 uA | 22.8% | 0.54 uA | 2.39 uA | 59.2 uA | 28.0 uA | 5.8% |
+| ss_cold | 30.5 uA | 21.7% | 0.65 uA | 0.96 uA | 66.3 uA | 29.5 uA | 6.6% |
+| ss_hot | 26.3 uA | 19.9% | 0.42 uA | 3.66 uA | 58.2 uA | 22.7 uA | 5.5% |
+| ff_cold | 35.3 uA | 26.1% | 0.72 uA | 2.24 uA | 61.0 uA | 25.7 uA | 8.4% |
+| ff_hot | 28.9 uA | 22.5% | 0.44 uA | 6.53 uA | 53.3 uA | 22.4 uA | 5.9% |
+
+Twenty mismatch samples of the same DC deck (every device of the regulator,
+`bias_ref` and the mirror, seeds 1 to 20) gave a trip of 28.95 uA with a
+standard deviation of 0.47 uA at ff_hot and 35.38 uA with 0.78 uA at
+ff_cold, close to the Pelgrom figures. The sense diode keeps its W/L of 160,
+so its VSG at the trip is 0.71 V at ss_cold and the cascode above it keeps
+0.37 V. The comparator carries 2.0 to 2.1 uA at the trip (1.9 to 2.3 uA
+before), and the osc bench's supply current at tt, ESR 80 Ohm, fell from
+742.6 to 740.4 uA.
+
+**Power-up bench that could not fail** (R22). `power_up` took REG 10 us
+after each ramp, while the reset held the latch for 42 to 53 us after a
+1 ms ramp. The bench now finds the last rise of arm through half the
+supply, prints it as `arm_us_<ramp>` (time after the end of the ramp),
+takes REG at its highest from then to the end of the run, and gives
+`reg_max_v = 1e9` with an error line when the latch is never armed, is not
+armed at the end, or was armed less than 20 us before the end. Each run
+goes on for a fifth of its ramp after the end, at least 60 us, and the
+10 ms ramp is added.
+
+A 10 ms run at 25 ns steps takes about 14 minutes, so the steps are held
+under a five-hundredth of the ramp while it rises and paced from 98% of the
+ramp on by a pulse source on a node of its own, whose corners are
+breakpoints every 250 ns. A pulse of zero width set no breakpoints in
+ngspice-45, which showed as 651 time points for the whole 10 ms run. With
+`signoff sim` on copies of the deck that differ only in their steps
+(outside CI):
+
+| Steps | ss_cold: arm after 10 us, 100 us, 1 ms, 10 ms | ss_cold REG | ff_hot: arm after 1 ms, 10 ms | ff_hot REG | CPU, ss_cold |
+|---|---|---|---|---|---|
+| 25 ns throughout | 5.331, 21.744, 117.23, 568.45 us | 4.4 nV | 94.61, 738.54 us | 0.326 mV | 14 min |
+| pacing at 100 ns | 5.333, 21.746, 117.22, 568.45 us | 3.9 nV | 94.61, 738.54 us | 0.326 mV | 199 s |
+| pacing at 250 ns (kept) | 5.332, 21.747, 117.21, 568.53 us | 5.4 nV | 94.60, 738.58 us | 0.327 mV | 97 s |
+| a five-hundredth of the ramp, no pacing | 5.333, 21.746, 117.28, 560 us | 13.5 nV | 95.18, 740 us | 0.325 mV | 17 s |
+
+REG does not move with the steps on the new circuit, but without pacing the
+arm time of the 10 ms ramp is only known to the 20 us step.
+
+The new bench, `signoff sim signoff/aarxo.toml power_up --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot --samples 0`:
+
+| Corner | Armed after 10 us | 100 us | 1 ms | 10 ms | Highest REG once armed |
+|---|---|---|---|---|---|
+| tt | 4.25 us | 17.4 us | 85.9 us | 556.7 us | 0.37 uV |
+| ss_cold | 5.33 us | 21.7 us | 117.2 us | 568.5 us | 5.4 nV |
+| ss_hot | 5.06 us | 18.2 us | 110.9 us | 903.2 us | 9.0 uV |
+| ff_cold | 3.33 us | 16.6 us | 92.7 us | 463.2 us | 0.20 uV |
+| ff_hot | 3.90 us | 15.1 us | 94.6 us | 738.6 us | 0.33 mV |
+
+hold stood at 96 to 99% of VDD at the end of every ramp. The bench took 81 s
+of CPU at tt and 82 s at ff_hot, against 79 s and 76 s for the previous
+bench without the 10 ms ramp. The mismatch row, `signoff sim
+signoff/aarxo.toml power_up --corner ff_hot`, gave 0.30 to 0.38 mV over its
+five samples, armed 667 to 832 us after the 10 ms ramp, at about 85 s of CPU
+a sample.
+
+**The review's case on the final circuit** (R21). The copy with xpc 26 mV
+stronger is made by `python3 benches/offset_device.py --device xpc
+--stronger-mv 26 --out build/r21`, which writes the cell with a source in
+series with xpc's gate and a configuration that takes it in place of the
+schematic. `signoff sim build/r21/aarxo.toml power_up --corner ff_hot
+--samples 0` read REG at 0.33 mV once armed on every ramp, the latch armed
+738.6 us after the 10 ms ramp, as without the offset: the offset lowers the
+trip by about 10 uA, to about 19 uA against 6.5 uA of no-swing current.
+
+The previous circuit with the same 26 mV did not set REG in our runs either
+(set reached 0.19 V while the latch was armed from 4.1 to 5.3 ms at ff_hot),
+so the review's figure was not reproduced here. With 50 mV it did: REG set
+at 0.81 V and stayed set, and the new bench on that copy (`--stronger-mv 50
+--source` with the previous cell) read `arm_us_10m = -5901` and
+`reg_max_v = 1.98`, a failed row, while the previous bench (commit
+00502e5, no 10 ms ramp) passed the same copy with 0.33 mV. The final
+circuit with 50 mV passed, armed 738.6 us after the 10 ms ramp.
+
+**Start-up and settled bias after the change.** `signoff sim
+signoff/aarxo.toml osc --corner C --samples 0 --at esr=20,80` before
+(commit 00502e5) and after:
+
+| Row | tt, ESR 80 / 20 | ss_hot, ESR 80 / 20 | ff_hot, ESR 80 / 20 |
+|---|---|---|---|
+| startup (cycles), before | 259.1 / not run | 352.6 / 347.4 | 228.8 / 236.9 |
+| startup (cycles), after | 258.9 / 261.3 | 353.7 / 348.0 | 229.3 / 238.6 |
+| settled_vset (mV), before | 0.039 / 1.074 | 0.128 / 0.102 | 0.141 / 0.962 |
+| settled_vset (mV), after | 0.157 / 1.000 | 0.364 / 0.299 | 0.260 / 0.893 |
+| settled_nb (mV), before | 0.134 / 0.076 | 0.012 / 0.194 | 0.290 / 0.402 |
+| settled_nb (mV), after | 0.130 / 0.074 | 0.135 / 0.222 | 0.369 / 0.380 |
+| amplitude (Vpp), before | 0.609 / 0.746 | 0.634 / 0.808 | 0.630 / 0.794 |
+| amplitude (Vpp), after | 0.610 / 0.746 | 0.634 / 0.808 | 0.631 / 0.794 |
+
+With a 1 us ramp the latch was armed 2.7 to 5.3 us after the end at the
+five corners (the `power_up` copy, 10 ns steps), against 2.9 to 4.8 us for
+the previous circuit in a copy of the osc deck, and REG still rises at 8.3
+to 10.6 us in the osc bench at tt. Not run after the change: the restart bench (RUN now falls
+once the VSET side carries less than 26 to 35 uA instead of 34 to 49 uA),
+the benches that take operating points of the macro (`mirror_noise`,
+`mirror_supply`, `bank`, `amp_loop`, `phase_noise`), `make crossings` and a
+whole `signoff run`.
