@@ -107,10 +107,12 @@ foreach shift $shifts
     echo "error: the operating point at shift $here carries $point_ua uA against $target uA"
     quit 1
   end
+  let pair_mv = 1000*(v(vdet) - v(vset))
+  set pair_mv = $&pair_mv
   noise v(sense) vxi dec 1 100k 100k 1
   let point_pa = 1e12*onoise_spectrum
   set point_pa = $&point_pa
-  echo "point: shift $here V, iout $point_ua uA, $point_pa pA/rtHz"
+  echo "point: shift $here V, iout $point_ua uA, $point_pa pA/rtHz, pair $pair_mv mV"
   if $point_pa gt $worst_pa
     set worst_pa = $point_pa
     set worst_shift = $here
