@@ -31,6 +31,8 @@ xcp pcb pcb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 
 xcq cg pcb VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * 120 uA of tail, long for flicker noise
+* In the set comparator's DC sweep of VSET it carries 128 to 140 uA at the
+* trip.
 * 180 uA before, of which the VSET side returned up to 117 uA to VDD in
 * regulation. With 120 uA the pair passes VDET to the core at about 4.5 mS
 * instead of 6 at 340 uA, so the detector's noise counts less, and 120 uA
