@@ -136,11 +136,18 @@ def main():
             "| Crossing | ESR (Ohm) | Pair input (mV) | Core current (uA) | Noise (pA/rtHz) | Status |",
             "|---|---|---|---|---|---|"]
     out += noise_rows
+    # one column a crossing; a row's other conditions (ESR, supply, code) go in the cell
     out += ["", "## Figures", "",
-            "| Row | " + " | ".join(corners) + " |",
-            "|---|" + "---|" * len(corners)]
+            "| Row | " + " | ".join(crossings) + " |",
+            "|---|" + "---|" * len(crossings)]
     for row in sorted(values):
-        out.append(f"| {row} | " + " | ".join(values[row].get(c, "no value") for c in corners) + " |")
+        cells = []
+        for crossing in crossings:
+            found = [(where[len(crossing):].strip(), value) for where, value in values[row].items()
+                     if where.split()[0] == crossing]
+            cells.append("<br>".join(f"{value} ({where})" if where else value for where, value in found)
+                         or "no value")
+        out.append(f"| {row} | " + " | ".join(cells) + " |")
     print("\n".join(out))
 
 

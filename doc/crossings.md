@@ -72,29 +72,29 @@ the two points around it. The limit is 50 pA/rtHz.
 
 ## Figures
 
-| Row | ss_cold_hv | ff_hot_lv | sf_cold | sf_hot | fs_cold | fs_hot | ff_rc_high | ss_rc_low | ss_cold_hv esr=20 | ss_cold_hv esr=80 | ff_hot_lv esr=20 | ff_hot_lv esr=80 | sf_cold esr=20 | sf_cold esr=80 | sf_hot esr=20 | sf_hot esr=80 | fs_cold esr=20 | fs_cold esr=80 | fs_hot esr=20 | fs_hot esr=80 | ff_rc_high esr=20 | ff_rc_high esr=80 | ss_rc_low esr=20 | ss_rc_low esr=80 | ss_cold_hv esr=20 vdd=1.62 | ss_cold_hv esr=80 vdd=1.62 | ff_hot_lv esr=20 vdd=1.62 | ff_hot_lv esr=80 vdd=1.62 | sf_cold esr=20 vdd=1.62 | sf_cold esr=80 vdd=1.62 | sf_hot esr=20 vdd=1.62 | sf_hot esr=80 vdd=1.62 | fs_cold esr=20 vdd=1.62 | fs_cold esr=80 vdd=1.62 | fs_hot esr=20 vdd=1.62 | fs_hot esr=80 vdd=1.62 | ff_rc_high esr=20 vdd=1.62 | ff_rc_high esr=80 vdd=1.62 | ss_rc_low esr=20 vdd=1.62 | ss_rc_low esr=80 vdd=1.62 | ss_cold_hv code=46 | ff_hot_lv code=46 | sf_cold code=46 | sf_hot code=46 | fs_cold code=46 | fs_hot code=46 | ff_rc_high code=46 | ss_rc_low code=46 |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| amplitude | no value | no value | no value | no value | no value | no value | no value | no value | 0.7294 V | 0.602 V | 0.7886 V | 0.6269 V | 0.7028 V | 0.5873 V | 0.7801 V | 0.6169 V | 0.725 V | 0.5995 V | 0.8195 V | 0.6421 V | 0.7306 V | 0.6021 V | 0.7807 V | 0.627 V | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value |
-| bank_monotonic | 0.1541 pF | 0.1276 pF | 0.1397 pF | 0.1459 pF | 0.1441 pF | 0.1456 pF | 0.1492 pF | 0.1272 pF | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value |
-| bank_span_high | 17.02 pF | 13.18 pF | 15.06 pF | 15.02 pF | 14.66 pF | 15.03 pF | 16.77 pF | 13.14 pF | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value |
-| bank_span_low | 6.751 pF | 5.491 pF | 6.07 pF | 6.14 pF | 6.071 pF | 6.154 pF | 6.759 pF | 5.507 pF | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value |
-| bank_step | 0.2029 pF | 0.156 pF | 0.1842 pF | 0.1729 pF | 0.1775 pF | 0.1747 pF | 0.2006 pF | 0.1547 pF | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value |
-| detector_released | no value | no value | no value | no value | no value | no value | no value | no value | -3.748e-05 V | 7.008e-05 V | 0.0003507 V | 9.118e-05 V | -8.715e-05 V | -2.247e-05 V | 3.69e-05 V | 5.444e-05 V | -0.000125 V | 3.787e-05 V | 0.000322 V | 6.464e-05 V | -7.729e-05 V | 9.82e-06 V | -0.0001356 V | 0.0001836 V | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value |
-| duty_cycle | 51.72 % | 48.44 % | 51.47 % | 50.75 % | 46.66 % | 46.77 % | 51.23 % | 49.33 % | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value |
-| function | 23.9 MHz | 23.98 MHz | 23.94 MHz | 23.95 MHz | 23.93 MHz | 23.95 MHz | 23.91 MHz | 23.98 MHz | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value |
-| function_typical | 23.9 MHz | 23.98 MHz | 23.94 MHz | 23.95 MHz | 23.93 MHz | 23.95 MHz | 23.91 MHz | 23.98 MHz | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value |
-| iref_headroom | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | 0.765 V | 0.765 V | 0.8205 V | 0.8205 V | 0.8112 V | 0.8112 V | 0.8304 V | 0.8304 V | 0.7542 V | 0.7542 V | 0.7735 V | 0.7735 V | 0.8004 V | 0.8004 V | 0.7834 V | 0.7834 V | no value | no value | no value | no value | no value | no value | no value | no value |
-| loop_margin_real | 97.42 deg | 102.7 deg | 97.7 deg | 103.7 deg | 97.52 deg | 104.4 deg | 97.99 deg | 101.7 deg | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value |
-| loop_margin_scaled | 88.42 deg | 89.19 deg | 87.49 deg | 94.5 deg | 86.33 deg | 93.64 deg | 89.28 deg | 89.04 deg | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value |
-| mirror_headroom | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | 342 mV | 318 mV | 438.9 mV | 461.5 mV | 350.7 mV | 343.9 mV | 309.4 mV | 327.5 mV | 489.9 mV | 462.9 mV | 93.83 mV | 121.5 mV | 442.6 mV | 431.5 mV | 373.8 mV | 395.3 mV | no value | no value | no value | no value | no value | no value | no value | no value |
-| mirror_noise | 42.21 pA/rtHz | 47.19 pA/rtHz | 41.58 pA/rtHz | 45.22 pA/rtHz | 41.44 pA/rtHz | 66.29 pA/rtHz | 41 pA/rtHz | 44.86 pA/rtHz | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value |
-| mirror_supply | 0.3586 % | 0.268 % | 4.343 % | 0.0695 % | 0.0955 % | 1.025 % | 0.0538 % | 0.1135 % | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value |
-| negative_resistance | 710.8 ohm | 500.9 ohm | 679.9 ohm | 523.7 ohm | 678.3 ohm | 487.1 ohm | 700 ohm | 528.2 ohm | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value |
-| off_plate | 1.339 V | 1.057 V | 1.223 V | 1.043 V | 1.292 V | 1.06 V | 1.283 V | 1.057 V | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value |
-| power_up_reg | 7.396e-07 V | 0.0001962 V | 5.818e-07 V | 1.265e-05 V | 1.563e-08 V | 0.0001188 V | 1.542e-07 V | 9.076e-06 V | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value |
-| settled_nb | no value | no value | no value | no value | no value | no value | no value | no value | 0.2383 mV | 0.2303 mV | 0.4433 mV | 0.3487 mV | 0.2135 mV | 0.2225 mV | 0.3008 mV | 0.3713 mV | 0.4538 mV | 0.4124 mV | 2.487 mV | 1.892 mV | 0.2443 mV | 0.2473 mV | 0.3362 mV | 0.1622 mV | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value |
-| settled_vset | no value | no value | no value | no value | no value | no value | no value | no value | 0.277 mV | 1.247 mV | 1.432 mV | 0.3336 mV | 1.173 mV | 0.278 mV | 1.768 mV | 0.352 mV | 0.8529 mV | 0.9987 mV | 0.8062 mV | 0.1078 mV | 0.172 mV | 1.264 mV | 1.864 mV | 0.6012 mV | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value |
-| squarer_duty | 51.86 % | 48.22 % | 52.07 % | 50.91 % | 47.01 % | 46.62 % | 50.83 % | 49.05 % | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value |
-| startup | 268 cycles | 243.3 cycles | 256.2 cycles | 307.2 cycles | 259.1 cycles | 281.4 cycles | 264.4 cycles | 264.1 cycles | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value |
-| supply_current | 791.3 uA | 720.8 uA | 725.8 uA | 764.1 uA | 739.2 uA | 764.1 uA | 787.6 uA | 717.7 uA | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value |
-| supply_current_top_code | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | no value | 860.7 uA | 761.1 uA | 779.8 uA | 812 uA | 796.8 uA | 821.2 uA | 856.6 uA | 757.6 uA |
+| Row | ss_cold_hv | ff_hot_lv | sf_cold | sf_hot | fs_cold | fs_hot | ff_rc_high | ss_rc_low |
+|---|---|---|---|---|---|---|---|---|
+| amplitude | 0.7294 V (esr=20)<br>0.602 V (esr=80) | 0.7886 V (esr=20)<br>0.6269 V (esr=80) | 0.7028 V (esr=20)<br>0.5873 V (esr=80) | 0.7801 V (esr=20)<br>0.6169 V (esr=80) | 0.725 V (esr=20)<br>0.5995 V (esr=80) | 0.8195 V (esr=20)<br>0.6421 V (esr=80) | 0.7306 V (esr=20)<br>0.6021 V (esr=80) | 0.7807 V (esr=20)<br>0.627 V (esr=80) |
+| bank_monotonic | 0.1541 pF | 0.1276 pF | 0.1397 pF | 0.1459 pF | 0.1441 pF | 0.1456 pF | 0.1492 pF | 0.1272 pF |
+| bank_span_high | 17.02 pF | 13.18 pF | 15.06 pF | 15.02 pF | 14.66 pF | 15.03 pF | 16.77 pF | 13.14 pF |
+| bank_span_low | 6.751 pF | 5.491 pF | 6.07 pF | 6.14 pF | 6.071 pF | 6.154 pF | 6.759 pF | 5.507 pF |
+| bank_step | 0.2029 pF | 0.156 pF | 0.1842 pF | 0.1729 pF | 0.1775 pF | 0.1747 pF | 0.2006 pF | 0.1547 pF |
+| detector_released | -3.748e-05 V (esr=20)<br>7.008e-05 V (esr=80) | 0.0003507 V (esr=20)<br>9.118e-05 V (esr=80) | -8.715e-05 V (esr=20)<br>-2.247e-05 V (esr=80) | 3.69e-05 V (esr=20)<br>5.444e-05 V (esr=80) | -0.000125 V (esr=20)<br>3.787e-05 V (esr=80) | 0.000322 V (esr=20)<br>6.464e-05 V (esr=80) | -7.729e-05 V (esr=20)<br>9.82e-06 V (esr=80) | -0.0001356 V (esr=20)<br>0.0001836 V (esr=80) |
+| duty_cycle | 51.72 % | 48.44 % | 51.47 % | 50.75 % | 46.66 % | 46.77 % | 51.23 % | 49.33 % |
+| function | 23.9 MHz | 23.98 MHz | 23.94 MHz | 23.95 MHz | 23.93 MHz | 23.95 MHz | 23.91 MHz | 23.98 MHz |
+| function_typical | 23.9 MHz | 23.98 MHz | 23.94 MHz | 23.95 MHz | 23.93 MHz | 23.95 MHz | 23.91 MHz | 23.98 MHz |
+| iref_headroom | 0.765 V (esr=20 vdd=1.62)<br>0.765 V (esr=80 vdd=1.62) | 0.8205 V (esr=20 vdd=1.62)<br>0.8205 V (esr=80 vdd=1.62) | 0.8112 V (esr=20 vdd=1.62)<br>0.8112 V (esr=80 vdd=1.62) | 0.8304 V (esr=20 vdd=1.62)<br>0.8304 V (esr=80 vdd=1.62) | 0.7542 V (esr=20 vdd=1.62)<br>0.7542 V (esr=80 vdd=1.62) | 0.7735 V (esr=20 vdd=1.62)<br>0.7735 V (esr=80 vdd=1.62) | 0.8004 V (esr=20 vdd=1.62)<br>0.8004 V (esr=80 vdd=1.62) | 0.7834 V (esr=20 vdd=1.62)<br>0.7834 V (esr=80 vdd=1.62) |
+| loop_margin_real | 97.42 deg | 102.7 deg | 97.7 deg | 103.7 deg | 97.52 deg | 104.4 deg | 97.99 deg | 101.7 deg |
+| loop_margin_scaled | 88.42 deg | 89.19 deg | 87.49 deg | 94.5 deg | 86.33 deg | 93.64 deg | 89.28 deg | 89.04 deg |
+| mirror_headroom | 342 mV (esr=20 vdd=1.62)<br>318 mV (esr=80 vdd=1.62) | 438.9 mV (esr=20 vdd=1.62)<br>461.5 mV (esr=80 vdd=1.62) | 350.7 mV (esr=20 vdd=1.62)<br>343.9 mV (esr=80 vdd=1.62) | 309.4 mV (esr=20 vdd=1.62)<br>327.5 mV (esr=80 vdd=1.62) | 489.9 mV (esr=20 vdd=1.62)<br>462.9 mV (esr=80 vdd=1.62) | 93.83 mV (esr=20 vdd=1.62)<br>121.5 mV (esr=80 vdd=1.62) | 442.6 mV (esr=20 vdd=1.62)<br>431.5 mV (esr=80 vdd=1.62) | 373.8 mV (esr=20 vdd=1.62)<br>395.3 mV (esr=80 vdd=1.62) |
+| mirror_noise | 42.21 pA/rtHz | 47.19 pA/rtHz | 41.58 pA/rtHz | 45.22 pA/rtHz | 41.44 pA/rtHz | 66.29 pA/rtHz | 41 pA/rtHz | 44.86 pA/rtHz |
+| mirror_supply | 0.3586 % | 0.268 % | 4.343 % | 0.0695 % | 0.0955 % | 1.025 % | 0.0538 % | 0.1135 % |
+| negative_resistance | 710.8 ohm | 500.9 ohm | 679.9 ohm | 523.7 ohm | 678.3 ohm | 487.1 ohm | 700 ohm | 528.2 ohm |
+| off_plate | 1.339 V | 1.057 V | 1.223 V | 1.043 V | 1.292 V | 1.06 V | 1.283 V | 1.057 V |
+| power_up_reg | 7.396e-07 V | 0.0001962 V | 5.818e-07 V | 1.265e-05 V | 1.563e-08 V | 0.0001188 V | 1.542e-07 V | 9.076e-06 V |
+| settled_nb | 0.2383 mV (esr=20)<br>0.2303 mV (esr=80) | 0.4433 mV (esr=20)<br>0.3487 mV (esr=80) | 0.2135 mV (esr=20)<br>0.2225 mV (esr=80) | 0.3008 mV (esr=20)<br>0.3713 mV (esr=80) | 0.4538 mV (esr=20)<br>0.4124 mV (esr=80) | 2.487 mV (esr=20)<br>1.892 mV (esr=80) | 0.2443 mV (esr=20)<br>0.2473 mV (esr=80) | 0.3362 mV (esr=20)<br>0.1622 mV (esr=80) |
+| settled_vset | 0.277 mV (esr=20)<br>1.247 mV (esr=80) | 1.432 mV (esr=20)<br>0.3336 mV (esr=80) | 1.173 mV (esr=20)<br>0.278 mV (esr=80) | 1.768 mV (esr=20)<br>0.352 mV (esr=80) | 0.8529 mV (esr=20)<br>0.9987 mV (esr=80) | 0.8062 mV (esr=20)<br>0.1078 mV (esr=80) | 0.172 mV (esr=20)<br>1.264 mV (esr=80) | 1.864 mV (esr=20)<br>0.6012 mV (esr=80) |
+| squarer_duty | 51.86 % | 48.22 % | 52.07 % | 50.91 % | 47.01 % | 46.62 % | 50.83 % | 49.05 % |
+| startup | 268 cycles | 243.3 cycles | 256.2 cycles | 307.2 cycles | 259.1 cycles | 281.4 cycles | 264.4 cycles | 264.1 cycles |
+| supply_current | 791.3 uA | 720.8 uA | 725.8 uA | 764.1 uA | 739.2 uA | 764.1 uA | 787.6 uA | 717.7 uA |
+| supply_current_top_code | 860.7 uA (code=46) | 761.1 uA (code=46) | 779.8 uA (code=46) | 812 uA (code=46) | 796.8 uA (code=46) | 821.2 uA (code=46) | 856.6 uA (code=46) | 757.6 uA (code=46) |
