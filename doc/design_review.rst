@@ -194,14 +194,11 @@ the mirror extracted from their layouts.
        level settles first, and both detector bypasses open 8 us after REG.
      - ``settled_nb``, ``settled_vset`` and ``detector_released`` on osc at
        every corner
-     - open, listed: ``detector_released`` and ``settled_nb`` met at every
-       corner, ``settled_vset`` not. The release gates now switch within a
-       few ns, and VSET still sits up to about 8 mV from the replica at the
-       end of the window at ESR 20 Ohm, partly by the phase of the release
-       against the swing and partly because XI's DC level keeps falling for
-       several us once the bypass's load goes. Six attempts in
-       ``doc/design_notes.md``; a split release on opposite crossings of
-       the swing was tried and not kept
+     - fixed: ``detector_released``, ``settled_nb`` and ``settled_vset``
+       met at every corner and both ESRs in the clean-clone CI run of
+       c1236fb, ``settled_vset`` at 0.16 to 1.13 mV (attempt 7: the
+       replica's gate on dg's mean and a 47 kOhm bypass,
+       ``doc/design_notes.md``)
    * - R18
      - major
      - The IREF pin sat near 1.4 V (1.5 V at ss_cold) on a 1.62 V supply, so
@@ -240,8 +237,14 @@ the mirror extracted from their layouts.
        from 10 us to 10 ms; a floor for the ramp sense; a set comparator whose
        3-sigma mismatch moves its trip by under a tenth of its margin.
      - ``power_up`` with a 10 ms ramp and mismatch samples on the set
-       comparator
-     - open, listed
+       comparator (``power_up_reg_mismatch``, five samples at ff_hot); the
+       review's case run once outside CI (``doc/design_notes.md``)
+     - fixed: the latch is armed 3.3 to 5.3 us after a 10 us ramp and 0.46
+       to 0.90 ms after a 10 ms ramp at the five corners, and the set
+       comparator trips at 20 to 26% of the tail with three sigma of its own
+       mismatch at most 8.4% of its margin. With the sensing device 26 mV
+       strong at ff_hot on a 10 ms ramp REG stays at 0.33 mV
+       (``doc/design_notes.md``, outside CI)
    * - R22
      - critical
      - ``power_up`` judges REG 10 us after each ramp, while the latch is
@@ -249,7 +252,10 @@ the mirror extracted from their layouts.
      - Judge REG only once the latch has been armed for 20 us after each
        ramp, and print when it was armed.
      - ``power_up_reg``
-     - open, listed
+     - fixed: ``power_up`` judges REG from the arming to the end of each
+       run, at least 20 us, prints the arm time, and fails when the latch is
+       never armed. On the old circuit with its sensing device 50 mV strong
+       it failed, where the old bench passed (``doc/design_notes.md``)
    * - R23
      - critical
      - ``mirror_noise`` at the fs crossing reads 68.2 pA/rtHz at 340 uA, and
@@ -257,7 +263,10 @@ the mirror extracted from their layouts.
      - Run both in the crossings at each crossing's own regulated point;
        quiet the booster where it leads.
      - ``make crossings``, ``doc/crossings.md``
-     - open, listed
+     - open, listed: the crossings run both benches, and each crossing's
+       noise is read at its own regulated point (at dc28bab). fs_hot reads
+       55.2 pA/rtHz at its regulated 281 uA (ESR 80 Ohm); the booster is
+       not yet quieted
    * - R24
      - major
      - ``supply_current`` is judged at code 32 only. The trim selects code 46
@@ -268,7 +277,9 @@ the mirror extracted from their layouts.
        and the positive-peak follower from 120 to 60 uA. The datasheet gives
        the supply current block by block (``make supply-split``).
      - ``supply_current`` and ``supply_current_top_code`` on osc at tt
-     - fixed: see the README's results
+     - fixed: ``supply_current`` 740.4 uA at code 32 and
+       ``supply_current_top_code`` 793.4 uA at code 46 in the clean-clone CI
+       run of c1236fb
    * - R25
      - major
      - REG never clears, so after a crystal stop the detector restarts with
@@ -280,7 +291,12 @@ the mirror extracted from their layouts.
        so that VSET does not keep half of the lost swing in its filter.
      - ``make restart`` at tt and ss_cold (``doc/restart.md``, outside CI);
        ``settled_vset``
-     - fixed: see ``doc/restart.md`` and the README's results
+     - fixed: ``make restart`` at 00502e5 came back within 2% 16.7 us after
+       a 0.6 ms stop at tt and ss_cold, lowest cycle after that 1.97% and
+       1.99% low, 0.14% and 0.22% low 1 ms later (``doc/restart.md``); not
+       rerun since the set comparator was resized, listed.
+       ``settled_vset`` read 0.16 to 1.13 mV over the five corners and both
+       ESRs in the clean-clone CI run of c1236fb (attempt 7)
    * - R26
      - critical
      - ``model_agreement`` compares the model with a reference that shares

@@ -576,8 +576,13 @@ new output RUN is REG while the set comparator sees the VSET side carry the
 swing, and the detector takes RUN in place of REG, so a lost swing closes
 its bypasses again within about 20 us and the detector restarts as at
 power-up, while the latch keeps REG. The same 0.3 ms stop then ended 0.2%
-from the old swing, with the lowest cycle after the return 2% low
-(`make restart` runs and figures in `doc/restart.md`).
+from the old swing, with the lowest cycle after the return 2% low.
+`make restart` at 00502e5 stopped the crystal for 0.6 ms: the swing was
+back within 2% 16.7 us after the release at tt and ss_cold, its lowest cycle
+after that was 1.97% and 1.99% low, and it ended 1 ms later 0.14% and 0.22%
+low (`doc/restart.md`). The set comparator was resized after that run
+(see "Power-on reset on slow ramps" below), which moved RUN's trip, and
+the restart bench has not been run since.
 
 ## Layout
 
@@ -827,3 +832,14 @@ once the VSET side carries less than 26 to 35 uA instead of 34 to 49 uA),
 the benches that take operating points of the macro (`mirror_noise`,
 `mirror_supply`, `bank`, `amp_loop`, `phase_noise`), `make crossings` and a
 whole `signoff run`.
+
+## Bank span at ff_cold after the amplitude-loop changes
+
+The clean-clone CI run of c1236fb read code 63 at 12.91 pF at ff_cold
+against the `bank_span_high` limit of 13 pF (ff_hot 13.20). The run of
+0ed66c6 had the row met at every corner, with 13.13 pF at the ff corners.
+The CI run of 00502e5 printed no figure for the row, since a time-out of the
+bank bench at tt made it an error. Between those runs the amplitude loop
+changed (regulator tail, positive-peak sink, the replica's gate, RUN), and
+the cause of the 0.2 pF loss at ff_cold has not been traced. The row is
+listed in `signoff/pending`; no attempt has been made yet.
