@@ -11,15 +11,23 @@ Aarxo whole circuit, scaled crystal, start-up from a supply ramp
 .param lm={1/(39.4784176*fs*fs*cm)}
 .param tramp=1u
 
+* Supply interruption, none by default
+* With dip=1 the macro's supply, the drivers' supply and IREF fall to zero
+* at 30 us over 1 us, stay off for 5 us and return over 1 us, and the run
+* goes on to 75 us. The interruption is shorter than the detector's release
+* delay, so the run shows whether every start-up state is restored.
+.param dip=0
+.csparam dip={dip}
+
 * Supplies: macro, bench drivers and loads, compliance replica
 * The replica's supply is steady, so that it can be swept after the run.
-vdd VDD 0 pwl(0 0 {tramp} {vdd})
-vddb VDDB 0 pwl(0 0 {tramp} {vdd})
+vdd VDD 0 pwl(0 0 {tramp} {vdd} 30u {vdd} 31u {vdd*(1-dip)} 36u {vdd*(1-dip)} 37u {vdd})
+vddb VDDB 0 pwl(0 0 {tramp} {vdd} 30u {vdd} 31u {vdd*(1-dip)} 36u {vdd*(1-dip)} 37u {vdd})
 vddr VDDR 0 dc {vdd}
 
 * Reference current with its source impedance, ramped with the supply
 * The transient takes the ramp; the compliance sweep takes the DC value.
-iref 0 IREF dc 10u pwl(0 0 {tramp} 10u)
+iref 0 IREF dc 10u pwl(0 0 {tramp} 10u 30u 10u 31u {10u*(1-dip)} 36u {10u*(1-dip)} 37u 10u)
 rref IREF 0 10Meg
 cref IREF 0 1p
 
@@ -79,20 +87,30 @@ save v(xdut.xbankxo.p0) v(xdut.xbankxo.p1) v(xdut.xbankxo.p2) v(xdut.xbankxo.p3)
 * and VSET's error 0.16 mV, while the trapezoidal rule's phase error lowered
 * the clock by 0.13% and the duty cycle moved 0.9 points; the run takes a
 * third less time.
-tran 1n 25u 0 1n
+* The figures come from the last 2 us: 23 to 25 us, or 73 to 75 us after
+* an interruption, 38 us after the supply has returned
+* Both times are kept as text: a measure at the run's last point fails
+* unless its time is written exactly as the stop time is.
+set tstop = "25u"
+set twin = "23u"
+if dip > 0
+  set tstop = "75u"
+  set twin = "73u"
+end
+tran 1n $tstop 0 1n
 
 * Operating points at power-up and in regulation
 meas tran vdet_powerup find v(xdut.vdet) at=2u
 meas tran vset_powerup find v(xdut.vset) at=2u
-meas tran vdet_regulated avg v(xdut.vdet) from=23u to=25u
-meas tran vset_regulated avg v(xdut.vset) from=23u to=25u
-meas tran reg_end find v(xdut.reg) at=25u
+meas tran vdet_regulated avg v(xdut.vdet) from=$twin to=$tstop
+meas tran vset_regulated avg v(xdut.vset) from=$twin to=$tstop
+meas tran reg_end find v(xdut.reg) at=$tstop
 meas tran reg_rise when v(xdut.reg)=0.8 rise=1
 let reg_rise_us = 1e6*reg_rise
 echo "reg_rise_us = $&reg_rise_us"
-meas tran vdd_end find v(vdd) at=25u
-meas tran xo_max max v(xo) from=23u to=25u
-meas tran idd avg vdd#branch from=23u to=25u
+meas tran vdd_end find v(vdd) at=$tstop
+meas tran xo_max max v(xo) from=$twin to=$tstop
+meas tran idd avg vdd#branch from=$twin to=$tstop
 let idd_ua = -idd*1e6 + 10
 echo "idd_ua = $&idd_ua"
 
@@ -102,9 +120,9 @@ let pair_mv = 1000*(vdet_regulated - vset_regulated)
 echo "pair_mv = $&pair_mv"
 
 * Settled bias: VSET against the replica's output, NB against the IREF diode
-meas tran vsr_end avg v(xdut.xdet.vsr) from=23u to=25u
-meas tran nb_end avg v(xdut.nb) from=23u to=25u
-meas tran iref_end avg v(IREF) from=23u to=25u
+meas tran vsr_end avg v(xdut.xdet.vsr) from=$twin to=$tstop
+meas tran nb_end avg v(xdut.nb) from=$twin to=$tstop
+meas tran iref_end avg v(IREF) from=$twin to=$tstop
 let vset_error_mv = 1000*abs(vset_regulated - vsr_end)
 let nb_error_mv = 1000*abs(nb_end - iref_end)
 let iref_headroom_v = vdd_end - iref_end
@@ -115,21 +133,21 @@ echo "iref_headroom_v = $&iref_headroom_v"
 * The detector's gate-bias and VSET bypasses open about 8 us after REG.
 * Until they do, VSET is tied to the replica and the error above reads
 * near zero whether or not the bias has settled.
-meas tran track_end find v(xdut.xdet.track) at=25u
+meas tran track_end find v(xdut.xdet.track) at=$tstop
 let detector_bypass_v = track_end
 echo "detector_bypass_v = $&detector_bypass_v"
 
 * Highest voltage on an off plate, start-up overshoot included
-meas tran plate_xi0 max v(xdut.xbankxi.p0) from=1u to=25u
-meas tran plate_xi1 max v(xdut.xbankxi.p1) from=1u to=25u
-meas tran plate_xi2 max v(xdut.xbankxi.p2) from=1u to=25u
-meas tran plate_xi3 max v(xdut.xbankxi.p3) from=1u to=25u
-meas tran plate_xi4 max v(xdut.xbankxi.p4) from=1u to=25u
-meas tran plate_xo0 max v(xdut.xbankxo.p0) from=1u to=25u
-meas tran plate_xo1 max v(xdut.xbankxo.p1) from=1u to=25u
-meas tran plate_xo2 max v(xdut.xbankxo.p2) from=1u to=25u
-meas tran plate_xo3 max v(xdut.xbankxo.p3) from=1u to=25u
-meas tran plate_xo4 max v(xdut.xbankxo.p4) from=1u to=25u
+meas tran plate_xi0 max v(xdut.xbankxi.p0) from=1u to=$tstop
+meas tran plate_xi1 max v(xdut.xbankxi.p1) from=1u to=$tstop
+meas tran plate_xi2 max v(xdut.xbankxi.p2) from=1u to=$tstop
+meas tran plate_xi3 max v(xdut.xbankxi.p3) from=1u to=$tstop
+meas tran plate_xi4 max v(xdut.xbankxi.p4) from=1u to=$tstop
+meas tran plate_xo0 max v(xdut.xbankxo.p0) from=1u to=$tstop
+meas tran plate_xo1 max v(xdut.xbankxo.p1) from=1u to=$tstop
+meas tran plate_xo2 max v(xdut.xbankxo.p2) from=1u to=$tstop
+meas tran plate_xo3 max v(xdut.xbankxo.p3) from=1u to=$tstop
+meas tran plate_xo4 max v(xdut.xbankxo.p4) from=1u to=$tstop
 compose plate_peaks values $&plate_xi0 $&plate_xi1 $&plate_xi2 $&plate_xi3 $&plate_xi4 $&plate_xo0 $&plate_xo1 $&plate_xo2 $&plate_xo3 $&plate_xo4
 let off_plate_v = vecmax(plate_peaks)
 echo "off_plate_v = $&off_plate_v"

@@ -131,7 +131,7 @@ def instrument(ports, body, sensed=SENSED_PORTS):
 # Sense deck
 
 def bench_parts(text, macro=MACRO):
-    """Circuit lines, macro include and instance, transient line and current window of the osc bench."""
+    """Circuit lines, macro include and instance, transient lines and current window of the osc bench."""
     lines = logical_lines(text)
     if not lines or not lines[0].strip():
         raise SplitError("the bench has no title line")
@@ -149,15 +149,19 @@ def bench_parts(text, macro=MACRO):
     if len(instances) != 1:
         raise SplitError(f"expected one instance of {macro} in the bench, found {len(instances)}")
 
-    trans = [line.strip() for line in control if re.match(r"(?i)\s*tran\s", line)]
+    trans = [index for index, line in enumerate(control) if re.match(r"(?i)\s*tran\s", line)]
     if len(trans) != 1:
         raise SplitError(f"expected one tran line in the bench, found {len(trans)}")
+
+    # what comes before the transient sets its length and window, all but the saves
+    setup = [line.strip() for line in control[1:trans[0] + 1]
+             if line.strip() and not re.match(r"(?i)\s*(\*|save\s|set\s+num_threads)", line)]
     windows = [match for match in (re.match(r"(?i)\s*meas\s+tran\s+idd\s+avg\s+(\S+)\s+from=(\S+)\s+to=(\S+)\s*$", line)
                                    for line in control) if match]
     if len(windows) != 1:
         raise SplitError(f"expected one 'meas tran idd avg ... from= to=' line in the bench, found {len(windows)}")
     supply, start, stop = windows[0].groups()
-    return circuit, includes[0], instances[0].lower(), trans[0], (supply.lower(), start, stop)
+    return circuit, includes[0], instances[0].lower(), setup, (supply.lower(), start, stop)
 
 
 def figure_names(senses):
@@ -171,7 +175,7 @@ def figure_names(senses):
 
 def sense_deck(bench_text, macro_text, bench_name="benches/osc.sp", macro_name=f"cells/{MACRO}.spice"):
     """The osc bench's circuit with an instrumented copy of the macro and a control block of its own."""
-    circuit, include, instance, tran, (supply, start, stop) = bench_parts(bench_text)
+    circuit, include, instance, setup, (supply, start, stop) = bench_parts(bench_text)
     ports, body = macro_body(macro_text)
     lines, senses = instrument(ports, body)
 
@@ -187,7 +191,7 @@ def sense_deck(bench_text, macro_text, bench_name="benches/osc.sp", macro_name=f
     out += [".control",
             "set num_threads=1",
             f"save {supply} v(vdd) v({instance}.reg) " + " ".join(branches.values()),
-            tran,
+            *setup,
             "",
             "* Average over the osc bench's own window",
             f"meas tran supply_source avg {supply} from={start} to={stop}",

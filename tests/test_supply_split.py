@@ -44,6 +44,19 @@ def test_deck_keeps_the_bench_and_its_window():
     assert echoes == ["vdd_bias_ref_ua", "vdd_fvf_mirror_ua", "vdd_load_bank_ua", "iref_pin_ua", "supply_source_ua"]
 
 
+def test_deck_keeps_what_sets_the_window_before_the_transient():
+    bench = (CASES / "bench.sp").read_text().replace(
+        "tran 1n 25u 0 1n\nmeas tran idd avg vdd#branch from=23u to=25u\n",
+        'save v(xi)\n* run length\nset tstop = "25u"\nset twin = "23u"\ntran 1n $tstop 0 1n\n'
+        "meas tran idd avg vdd#branch from=$twin to=$tstop\n")
+    deck = supply_split.sense_deck(bench, (CASES / "macro.spice").read_text())
+    control = deck[deck.index(".control"):].splitlines()
+    assert control.index('set tstop = "25u"') < control.index('set twin = "23u"') < control.index("tran 1n $tstop 0 1n")
+    assert "meas tran supply_source avg vdd#branch from=$twin to=$tstop" in control
+    assert "save v(xi)" not in control and "* run length" not in control
+    assert control.count("set num_threads=1") == 1
+
+
 def test_deck_of_the_project_leaves_no_instance_on_vdd():
     deck = supply_split.sense_deck((ROOT / "benches" / "osc.sp").read_text(), (ROOT / "cells" / "aarxo.spice").read_text())
     for line in macro_lines(deck)[1:]:
