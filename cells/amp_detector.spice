@@ -77,6 +77,16 @@ xcd1 VSS rdly VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 p
 xcd2 VSS rdly VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcd3 VSS rdly VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xcd4 VSS rdly VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* delay emptied while REG is low
+* Through the resistor alone rdly kept most of its charge over a 5 us
+* supply interruption, so the bypasses stayed open through the next start,
+* VSET was never tied back to the replica, and the swing regulated at
+* 0.97 Vpp (tt, ESR 20 Ohm). REG is low from the return of the supply until
+* the latch sets, so every start begins with the bypasses closed. Long, for
+* its leakage at ff_hot.
+xrdi rdn REG VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrdp rdn REG VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrdc rdly rdn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * long inverter, to limit the crowbar current while rdly rises slowly
 xin1 rq1 rdly VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xip1 rq1 rdly VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

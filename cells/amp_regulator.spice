@@ -93,8 +93,9 @@ xrop REG qb VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 * RUN, REG while the swing lasts
 * set falls within a few us of a crystal stop, once the VSET side carries
 * less than the comparator's trip, and RUN then closes the detector's
-* bypasses again through their delay line. With them left open, VSET kept
-* half of the lost swing in its 1.2 ms filter: after a 0.3 ms stop the swing
+* bypasses again, since their delay line empties while RUN is low, and
+* opens them through the delay once the swing is back. With them left open,
+* VSET kept half of the lost swing in its 1.2 ms filter: after a 0.3 ms stop the swing
 * came back 6% low at tt and was still 6% low 0.2 ms later; with RUN, 0.2%.
 * The detector then comes back as at power-up, while the latch keeps REG,
 * so the power-on sequence is not repeated. set's input devices are long,
