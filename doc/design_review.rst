@@ -317,3 +317,10 @@ the mirror extracted from their layouts.
        converge; refresh this table from a whole green run.
      - the whole run's time printed by ``.ci/run``
      - open, listed
+   * - R28
+     - minor
+     - After a 5 us supply interruption the charged release delay kept the
+       bypasses open, and XI regulated at 0.969 Vpp (tt).
+     - The delay empties while RUN is low.
+     - ``amplitude_after_interruption``
+     - fixed at tt; ss_cold stays in reset, listed

@@ -81,52 +81,52 @@ configurations judge the extracted core and mirror alone.
 <!-- results: written by doc/results.py from build/signoff -->
 | Configuration | Row | Figure (signoff's own words) | View | Status |
 |---|---|---|---|---|
-| aarxo | function_typical | 23.93879 MHz (at least 23.76, at most 24.24) at tt | schematic | pass |
-| aarxo | function | 23.90737 MHz (at least 23.76, at most 24.24) at ss_cold; 5 values from 23.907 to 23.983 | schematic | pass |
-| aarxo | startup | 379.58 cycles (at most 500) at ss_hot; 5 values from 234.28 to 379.58 | schematic | pass |
-| aarxo | negative_resistance | 586.032 ohm (at least 400) at ff_hot; 5 values from 586.03 to 855.15 | schematic | pass |
-| aarxo | amplitude | 0.5773 V (at least 0.5, at most 0.9) at ff_cold esr=80; 10 values from 0.5773 to 0.8186 | schematic | pass |
-| aarxo | amplitude_mismatch | 0.6055 V (at least 0.5, at most 0.9) at tt esr=80 vdd=1.62 sample 7; 16 values from 0.6055 to 0.7558 | schematic | pass |
-| aarxo | mirror_headroom | 316.192 mV (at least 0) at ss_cold esr=80 vdd=1.62; 10 values from 316.19 to 466.18 | schematic | pass |
-| aarxo | mirror_headroom_mismatch | 389.54 mV (at least 0) at tt esr=80 vdd=1.62 sample 5; 16 values from 389.54 to 414.37 | schematic | pass |
-| aarxo | mirror_noise | 1 of 5 runs gave no value: at tt, ngspice: error: the operating point at shift -0.217914 carries 108.476 uA against 110 uA; see build/signoff/aarxo/spec/mirror_noise/tt/run.log | none | error |
-| aarxo | mirror_supply | 0.4945 % (at most 0.5) at ff_cold; 5 values from 0.25825 to 0.4945 | schematic | pass |
+| aarxo | function_typical | 23.93981 MHz (at least 23.76, at most 24.24) at tt | schematic | pass |
+| aarxo | function | 23.90414 MHz (at least 23.76, at most 24.24) at ss_cold; 5 values from 23.904 to 23.984 | schematic | pass |
+| aarxo | startup | 352.85 cycles (at most 500) at ss_hot; 5 values from 205.15 to 352.85 | schematic | pass |
+| aarxo | negative_resistance | 506.073 ohm (at least 400) at ff_hot; 5 values from 506.07 to 703.32 | schematic | pass |
+| aarxo | amplitude | 0.5744 V (at least 0.5, at most 0.9) at ff_cold esr=80; 10 values from 0.5744 to 0.8082 | schematic | pass |
+| aarxo | amplitude_mismatch | 0.6022 V (at least 0.5, at most 0.9) at tt esr=80 vdd=1.62 sample 6; 16 values from 0.6022 to 0.7533 | schematic | pass |
+| aarxo | mirror_headroom | 318.17 mV (at least 0) at ss_cold esr=80 vdd=1.62; 10 values from 318.17 to 464.46 | schematic | pass |
+| aarxo | mirror_headroom_mismatch | 384.618 mV (at least 0) at tt esr=20 vdd=1.62 sample 8; 16 values from 384.62 to 412.13 | schematic | pass |
+| aarxo | mirror_noise | 46.981 pA/rtHz (at most 50) at ff_hot; 5 values from 41.053 to 46.981 | schematic | pass |
+| aarxo | mirror_supply | 0.3585 % (at most 0.5) at ss_cold; 5 values from 0.0358 to 0.3585 | schematic | pass |
 | aarxo | mirror_stability | 47.67 deg (at least 45) at ss_cold; 5 values from 47.67 to 57.75 | schematic | pass |
-| aarxo | loop_margin_scaled | 76.94 deg (at least 45) at ss_cold; 5 values from 76.94 to 103.6 | schematic | pass |
-| aarxo | loop_margin_real | 69.43 deg (at least 45) at ff_cold; 5 values from 69.43 to 96.65 | schematic | pass |
-| aarxo | bank_monotonic | 0.11768 pF (at least 0) at ff_cold; 5 values from 0.11768 to 0.1652 | schematic | pass |
-| aarxo | bank_monotonic_mismatch | 0.13151 pF (at least 0) at tt sample 2; 8 values from 0.13151 to 0.146 | schematic | pass |
-| aarxo | bank_span_low | 6.85595 pF (at most 7) at ss_hot; 5 values from 5.4017 to 6.8559 | schematic | pass |
-| aarxo | bank_span_high | 13.1333 pF (at least 13) at ff_hot; 5 values from 13.133 to 17.47 | schematic | pass |
-| aarxo | bank_step | out_of_reach of bank_step: there is no file attempt 1: 10.55 um units, varactor pin load, block harness with a core stand-in: 0.143 pF at ss_cold, 0.124 pF at tt; the varactor model voids every run of the macro | schematic | error |
-| aarxo | model_agreement | 0.06972 ppm (at most 2) at ff_hot; 5 values from 0.05798 to 0.06972 | schematic | pass |
-| aarxo | trim_error | 1.5765 ppm (at most 2) at ss_cold; 5 values from 0.9216 to 1.5765 | schematic | pass |
-| aarxo | supply_current | 883.76 uA (at most 900) at tt | schematic | pass |
+| aarxo | loop_margin_scaled | 84.11 deg (at least 45) at ff_cold; 5 values from 84.11 to 101 | schematic | pass |
+| aarxo | loop_margin_real | 96.86 deg (at least 45) at ff_cold; 5 values from 96.86 to 107.8 | schematic | pass |
+| aarxo | bank_monotonic | 0.1265 pF (at least 0) at ff_cold; 5 values from 0.1265 to 0.1655 | schematic | pass |
+| aarxo | bank_monotonic_mismatch | 0.13581 pF (at least 0) at tt sample 3; 8 values from 0.13581 to 0.146 | schematic | pass |
+| aarxo | bank_span_low | 6.82927 pF (at most 7) at ss_hot; 5 values from 5.3909 to 6.8293 | schematic | pass |
+| aarxo | bank_span_high | 12.91 pF (at least 13) at ff_cold; 5 values from 12.91 to 16.968, 1 outside | schematic | fail |
+| aarxo | bank_step | 0.20116 pF (at most 0.12) at ss_cold; 5 values from 0.15671 to 0.20116, 5 outside | schematic | fail |
+| aarxo | model_agreement | 0.257 ppm (at most 2) at ss_cold; 5 values from 0.05504 to 0.257 | schematic | pass |
+| aarxo | trim_error | 1.5333 ppm (at most 2) at tt; 5 values from 0.7515 to 1.5333 | schematic | pass |
+| aarxo | supply_current | 740.401 uA (at most 900) at tt | schematic | pass |
 | aarxo | logic_bench | 0 failures (at most 0) at tt | configured | pass |
 | aarxo | logic_reset | 0 outputs (at most 0) at tt | configured | pass |
 | aarxo | logic_setup_slack | 2.5759 ns (at least 0) at tt | configured | pass |
 | aarxo | logic_hold_slack | 0.088 ns (at least 0) at tt | configured | pass |
 | aarxo | logic_route | 0 violations (at most 0) at tt | configured | pass |
-| aarxo | off_plate | 1.37496 V (at most 1.98) at ff_cold; 5 values from 1.0606 to 1.375 | schematic | pass |
-| aarxo | power_up_reg | 0.000337911 V (at most 0.16) at ff_hot; 5 values from 1.4742e-05 to 0.00033791 | schematic | pass |
-| aarxo | settled_vset | 7.907 mV (at most 3) at ss_cold esr=20; 10 values from 0.931 to 7.907, 4 outside | schematic | fail |
-| aarxo | settled_nb | 1.0802 mV (at most 3) at ff_hot esr=20; 10 values from 0.0487 to 1.0802 | schematic | pass |
-| aarxo | detector_released | 0.000376972 V (at most 0.2) at ff_hot esr=80; 10 values from -9.953e-05 to 0.00037697 | schematic | pass |
-| aarxo | iref_headroom | 0.765046 V (at least 0.4) at ss_cold esr=20 vdd=1.62; 10 values from 0.76505 to 0.82051 | schematic | pass |
+| aarxo | off_plate | 1.29721 V (at most 1.98) at ss_cold; 5 values from 1.0481 to 1.2972 | schematic | pass |
+| aarxo | power_up_reg | 0.000327242 V (at most 0.16) at ff_hot; 5 values from 5.3962e-09 to 0.00032724 | schematic | pass |
+| aarxo | power_up_reg_mismatch | 0.000417926 V (at most 0.16) at ff_hot sample 5; 5 values from 0.00028575 to 0.00041793 | schematic | pass |
+| aarxo | settled_vset | 1.186 mV (at most 3) at ss_cold esr=80; 10 values from 0.101 to 1.186 | schematic | pass |
+| aarxo | settled_nb | 0.4502 mV (at most 3) at ff_hot esr=20; 10 values from 0.0461 to 0.4502 | schematic | pass |
+| aarxo | detector_released | 0.000414547 V (at most 0.2) at ff_hot esr=80; 10 values from -0.00011456 to 0.00041455 | schematic | pass |
+| aarxo | iref_headroom | 0.765046 V (at least 0.4) at ss_cold esr=20 vdd=1.62; 10 values from 0.76505 to 0.8205 | schematic | pass |
+| aarxo | amplitude_after_interruption | 0.7615 V (at least 0.5, at most 0.9) at tt code=29 dip=1 esr=20 | schematic | pass |
+| aarxo | supply_current_top_code | 793.317 uA (at most 900) at tt code=46 | schematic | pass |
 | xo_core | core_gm | 13.7666 mS (at least 7) at ss_hot; 5 values from 13.767 to 19.76 | extracted | pass |
 | fvf_mirror | mirror_output | 983.413 uA (at least 960, at most 1040) at ff_hot; 5 values from 983.41 to 997.98 | extracted | pass |
 
-Verdicts of that run: `aarxo`: FAIL, `xo_core`: PASS, `fvf_mirror`: PASS.
+Verdicts of that run: `aarxo`: OPEN, `xo_core`: PASS, `fvf_mirror`: PASS.
 <!-- end of results -->
 
 The table was written by `doc/results.py` from the clean-clone `.ci/run` of
-commit 0ed66c6 with an empty HOME, 3848 s on 8 cores. Its `aarxo` verdict was
-FAIL because `mirror_noise` gave no value at tt: the bench's own check found
-the 110 uA point 1.4% off its current. The bench now moves such a point once
-along its slope before judging it, and `signoff sim` then read 43.5 to
-49.6 pA/rtHz at the five corners (45.6 at tt); that change and the documents
-are all that came after the run. `settled_vset` and `bank_step` are listed in
-`signoff/pending`.
+commit 23ebafc with an empty HOME, 4117 s on 8 cores. Its `aarxo` verdict was
+OPEN: `bank_step` (out of reach, R1) and `bank_span_high` at ff_cold miss, and
+both are listed in `signoff/pending`. Only documents and that list changed after
+that run.
 
 The design's failures, each with its cause and fix, are in
 `doc/design_notes.md`, the review findings and what covers each in
@@ -144,8 +144,9 @@ Python 3 and `signoff`:
     make test     # the measurement scripts' tests, then every configuration's sign-off
 
 `make` builds the drawn blocks and prints the osc and rneg figures at tt with
-both crystal ESRs. It exits 1 when a row misses at tt, as `settled_vset`
-still does (listed in `signoff/pending`). `make test` runs `python3 -m pytest tests` and then
+both crystal ESRs, at code 46 and after a supply interruption. It exits 1 when
+a row misses at tt. On a fresh clone of 23ebafc with an empty HOME every row
+was met at tt, in 8 minutes with eight jobs. `make test` runs `python3 -m pytest tests` and then
 `signoff run` on each configuration in `signoff/`. Each command installs what
 it uses and is missing: ngspice from Debian, NumPy (and pytest for `make
 test`) from PyPI, and Verilator and Icarus from Debian for the logic's

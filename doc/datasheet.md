@@ -68,6 +68,11 @@ The runs are:
   scaled bench crystal (Cm 0.4 pF, same frequency and ESR), so start-up and
   regulation settle in a few hundred cycles. The model, trim and phase-noise
   figures use the real crystal.
+* **CI run of 23ebafc**: the clean-clone CI run of commit 23ebafc, made in the
+  same way on the circuit as it is now, after the regulator's tail, the
+  detector's positive-peak follower, RUN and the power-on reset had changed.
+  The rows that name it come from its report and its benches' logs. The rows
+  marked "CI run" predate those changes.
 * **Plots run**: `make plots` at commit fa4f86c, which differs from the CI run's
   commit in doc/design_review.rst alone, with the edit of
   `benches/mirror_noise.sp` that was committed next (560a2ea) in its tree. The
@@ -84,9 +89,9 @@ The runs are:
 | Start-up with the real crystal | | 0.8 | | ms | estimate: the scaled crystal's 7.9 us from the end of XI's bias settling (5.5 us) to a settled swing (13.4 us) at tt in the start-up curve, times the ratio of motional inductances, 97 | plots run, extracted | estimate |
 | XI amplitude, regulated | 0.577 | 0.615 | 0.819 | Vpp | ESR 20 and 80 Ohm | CI run, osc, extracted | met (0.5 to 0.9) |
 | XI amplitude, 8 mismatch samples | 0.606 | | 0.756 | Vpp | tt, 1.62 V, ESR 20 and 80 Ohm | CI run, osc, extracted | met (0.5 to 0.9) |
-| Negative resistance, start-up current | 586 | 725 | 855 | Ohm | 24 MHz, code nearest 10 pF, C0 included | CI run, rneg, extracted | met (at least 400) |
-| Supply current, regulated | | 884 | | uA | tt, 1.8 V, 27 C, ESR 80 Ohm, IREF included | CI run, osc, extracted | met (at most 900) |
-| Supply current, regulated, all corners | 849 | | 961 | uA | ESR 80 Ohm; the highest at ss_hot | CI run, osc log, extracted | for information |
+| Negative resistance, start-up current | 506 | 628 | 703 | Ohm | 24 MHz, each corner's code nearest 10 pF (37 at tt, 27 to 51), C0 included | CI run of 23ebafc, rneg, extracted | met (at least 400) |
+| Supply current, regulated | | 740 | | uA | tt, 1.8 V, 27 C, ESR 80 Ohm, code 32, IREF included | CI run of 23ebafc, osc, extracted | met (at most 900) |
+| Supply current, regulated, all corners | 703 | | 824 | uA | ESR 80 Ohm, code 32; the highest at ss_hot | CI run of 23ebafc, osc log, extracted | for information |
 | Mirror output current noise at 100 kHz | 43.5 | | 49.6 | pA/rtHz | 40 to 340 uA, worst point; bench reference included; four corners (no figure at tt) | CI run, mirror_noise log, extracted | failed at tt, no figure (at most 50) |
 | Mirror output change over 1.62 to 1.98 V | 0.26 | 0.35 | 0.49 | % | DC, regulator control held, 40 to 360 uA, worst step | CI run, mirror_supply, extracted | met (at most 0.5) |
 | Mirror loops, least phase margin | 47.7 | 53.0 | | deg | start-up current and floor | CI run, mirror_loops, extracted | met (at least 45) |
@@ -305,12 +310,15 @@ which is filtered below about 2.5 kHz. The figures above use a source of 10 MOhm
 in parallel with 1 pF, and a noisier reference adds to the mirror noise.
 
 **Load code.** B0..B5 set both banks together, equal on XI and XO. The effective
-load between the pins, C0 excluded, runs from 5.40 to 6.86 pF at code 0 to 13.13
-to 17.47 pF at code 63 over the five corners, in steps of 0.118 to 0.204 pF. The
-code nearest 10 pF is 42 at tt and moves from 31 (ss_hot) to 56 (ff_cold), so
-the code is found per part by the trim and not fixed in the design. The bank's
-switches must see static levels, since a code change while running moves the
-frequency at once.
+load between the pins, C0 excluded, runs from 5.39 to 6.83 pF at code 0 to 12.91
+to 16.97 pF at code 63 over the five corners, in steps of 0.127 to 0.201 pF. At
+the start-up current the code nearest 10 pF is 37 at tt and moves from 27
+(ss_hot) to 51 (ff_cold), the codes of the rneg runs. In regulation a crystal
+that is exactly 24 MHz at 10 pF is trimmed to code 32 at tt, 25 at ss_hot and 40
+at ff_cold (the trim runs at 0 ppm). All of these come from the CI run of
+23ebafc. The code is therefore found per part by the trim and not fixed in the
+design. The bank's switches must see static levels, since a code change while
+running moves the frequency at once.
 
 **Supply ripple.** Ripple on VDD reaches the core current mostly through the
 detector, 26 to 38 uA/V between 1 kHz and 1 MHz at tt (the supply curve). The
@@ -319,13 +327,13 @@ tt, turns that into 0.003 to 0.0045 ppm of frequency per mV of ripple
 (estimate).
 
 **Crystal.** A 24 MHz fundamental crystal specified at 10 pF load, with C0 up to
-2 pF and ESR up to 80 Ohm. The start-up negative resistance is at least 586 Ohm
-at 10 pF, 7.3 times the highest ESR. XI swings 0.577 to 0.819 Vpp. The
-phase-noise runs put 37 to 54 uW into an 80 Ohm crystal at 0.5 Vpp on XI (1.16
-mA peak of motional current at ss_hot). Scaled by the square of the swing to
-each corner's regulated amplitude at ESR 80 Ohm, that is at most about 90 uW
-(ss_hot, 0.646 Vpp), an estimate. The crystal's drive-level rating must cover
-this.
+2 pF and ESR up to 80 Ohm. The start-up negative resistance is at least 506 Ohm
+at 10 pF (ff_hot, CI run of 23ebafc), 6.3 times the highest ESR. XI swings 0.577
+to 0.819 Vpp. The phase-noise runs put 37 to 54 uW into an 80 Ohm crystal at 0.5
+Vpp on XI (1.16 mA peak of motional current at ss_hot). Scaled by the square of
+the swing to each corner's regulated amplitude at ESR 80 Ohm, that is at most
+about 90 uW (ss_hot, 0.646 Vpp), an estimate. The crystal's drive-level rating
+must cover this.
 
 **Trim.** The trim logic needs CLK on its clk_osc input, its code output on
 B0..B5 during the search, and a tester reference better than 0.1 ppm.
@@ -334,7 +342,17 @@ on `error`. The search takes about 1.4 s with a 175 ms gate. Wait at least 10 ms
 after power-up before starting it.
 
 **Power-up.** Ramp VDD and IREF together. The power-on reset holds the regulated
-latch low while the supply still rises, on ramps of 10 us to 1 ms (the REG row
-above), and the figures above use a 1 us ramp. In an osc run with a 100 us ramp
-at ff_hot, made outside CI and run to 250 us, REG set at 110 us with VDD at
-1.98 V, and at the end NB sat 0.14 mV from the diode and XI swung 0.661 Vpp.
+latch low while the supply still rises, on ramps of 10 us to 10 ms (the
+`power_up_reg` row), and the figures above use a 1 us ramp. In an osc run with
+a 100 us ramp at ff_hot, made outside CI and run to 250 us, REG set at 110 us
+with VDD at 1.98 V, and at the end NB sat 0.14 mV from the diode and XI swung
+0.661 Vpp.
+
+The detector's release delay empties whenever RUN is low, so every start of the
+amplitude loop begins with the detector's bypasses closed and VSET tied to its
+replica. After the supply and IREF were off for 5 us in regulation, XI came back
+to 0.7615 Vpp at tt (ESR 20 Ohm, code 29) against 0.755 Vpp before, with VSET
+0.95 mV from its replica (`amplitude_after_interruption`, CI run of 23ebafc). At
+ss_cold the power-on reset did not release the latch within 38 us of such a
+return, and the core stayed at its start-up current, with XI at 0.806 Vpp
+(outside CI, listed in `signoff/pending`).

@@ -843,3 +843,60 @@ bank bench at tt made it an error. Between those runs the amplitude loop
 changed (regulator tail, positive-peak sink, the replica's gate, RUN), and
 the cause of the 0.2 pF loss at ff_cold has not been traced. The row is
 listed in `signoff/pending`; no attempt has been made yet.
+
+## Supply interruption (R28)
+
+**Swing above 0.9 Vpp after a short interruption.** With the macro in
+regulation at tt (ESR 20 Ohm, code 29), the supply, the drivers' supply and
+IREF fell to zero over 1 us, stayed off for 5 us and came back over 1 us.
+REG set again, but the swing settled at 0.969 Vpp with VSET 109 mV below the
+replica at 75 us (the osc bench with `dip=1`, row
+`amplitude_after_interruption`). The detector's release delay, RUN through
+2.4 MOhm into about 12 pF on rdly, had no path to discharge: at the return
+rdly still sat above the long inverter's threshold, so the bypasses stayed
+open through the second start and VSET, pulled down while the supply was off,
+was never tied back to the replica. An inverter on RUN now drives an NMOS
+across rdly, so the delay empties whenever RUN is low, and every start begins
+with the bypasses closed. The same case then came back to 0.7615 Vpp, with
+VSET 0.95 mV from the replica, against 0.755 Vpp before the interruption.
+After a crystal stop the bypasses now close as RUN falls, not through the
+delay; the restart bench has not been run since.
+
+The case at the five corners with ESR 20 Ohm, after the mend (`signoff sim
+signoff/aarxo.toml osc --at esr=20 --at dip=1` at each corner's supply, at
+23ebafc, outside CI). The code at each corner is the one nearest 10 pF by the
+effective load of the model bench's parameters at that corner's regulated
+point, and ss_hot was also run at code 21.
+
+| Corner, code | Swing before, 28 to 29.5 us | Swing at 73 to 75 us | VSET less the replica at 75 us | REG at 75 us |
+|---|---|---|---|---|
+| tt, 29 | 0.755 Vpp | 0.7615 Vpp | 0.95 mV | set |
+| ss_cold, 22 | 0.753 Vpp | 0.806 Vpp, unregulated | 0.01 mV, bypass closed | low: failed |
+| ss_hot, 22 | 0.839 Vpp | 0.8524 Vpp | 1.23 mV | set |
+| ss_hot, 21 | 0.842 Vpp | 0.8558 Vpp | 1.31 mV | set |
+| ff_cold, 38 | 0.683 Vpp | 0.6908 Vpp | 1.73 mV | set |
+| ff_hot, 36 | 0.786 Vpp | 0.8244 Vpp | 4.23 mV | set |
+
+The ss_cold swings are the peak-to-peak of XI over 27 to 29 us and 73 to
+75 us in a copy of that run which saved the reset's nodes, since the bench
+writes no waveform while REG is low.
+
+**REG not set again at ss_cold.** At ss_cold the latch stayed reset for the
+38 us after the return, with the detector in its start-up state and the core
+at its start-up current (677 uA of supply current). The circuit before the
+mend did the same. The power-on reset's supply-ramp sense node rs, a 5 pF
+capacitor charged through a diode-connected PMOS from VDD, kept 0.67 V through
+the 5 us off time, since only its junctions discharge it, while the filter
+node rf fell from 0.59 to 0.31 V. At the return rs hardly moved, so the sense
+current had no peak. The filter holds a quarter of the sense current's peak,
+so it stayed below the sense's slow tail (rf 0.50 V at 75 us), and ramp
+stayed high, which keeps the reset pinned. After a power-up from rest rs
+starts at 0 V, and the ramp's own current charges the filter above the
+sense's tail. Not mended; listed in `signoff/pending`.
+
+**VSET at ff_hot.** At ff_hot VSET was still 4.23 mV below the replica at
+75 us, above the 3 mV that `settled_vset` allows after a power-up from rest,
+and the swing read 0.824 Vpp against 0.786 Vpp before the interruption. The
+rest returns through VSET's 1.2 ms filter, which lowers the swing towards the
+value before the interruption. The longer run that would show that was not
+made. Listed in `signoff/pending`.
