@@ -633,6 +633,16 @@ That is the restart path, not the regulated map. The map now holds RUN high
 beside REG and BYPASS, and `signoff sim` of `model` and `trim` at ff_hot then
 gave 0.059 and 0.75 ppm.
 
+**Bank samples at the time-out.** A clean-clone CI run of 89161f2 ended in
+SIGNOFF FAIL because the bank's sixth mismatch sample at tt had not finished
+after the default 30 minutes; in the run of 23ebafc, the same circuit, it took
+1535 s. Its operating points fell to ngspice's transient fallback 144 times,
+against 10 to 38 at the five corners, and alone it took 1602 s. The nominal
+tt run fell back 22 times with the detector's new delay discharge and 23
+times without it, in 468 and 481 s with equal figures, so the change did not
+cause it; the sample's own mismatch draw did. The bench's time-out is 60
+minutes until its operating points converge without the fallback (R27).
+
 ## Bank step (R1)
 
 The step row asks for at most 0.12 pF of effective load per code, while the
